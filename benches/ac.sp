@@ -1,5 +1,6 @@
 * main filter with its bias, hold voltage searched for f0 = 5 kHz, then Q and output noise
 .include spice/biquad.sp
+.include spice/replica.sp
 
 .param vset=0.5
 
@@ -10,8 +11,8 @@ xbias en iref vcm vrefp vrefn vdd 0 bias
 vhold vhold 0 {vset}
 xvtoi vhold en iref itune vdd 0 vtoi
 
-* the replica's gates on the tuned unit line
-xrest itune 0 0 0 sg13_lv_nmos w=4u l=16u m=18 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* replica on the same tuning line, inputs at vcm, half the adc load as in the product
+xreplica vcm vcm rop ron itune en vcm vdd 0 replica
 
 * front end of 10 kohm per side at vcm, adc load of 2 pF per side
 vinp sp vcm dc 0 ac 0.5

@@ -14,7 +14,7 @@ rinn tn inn 10k
 
 .control
 save v(outp) v(outn)
-tran 1u 15.5m 0 5u
+tran 1u 15.5m 0 1u
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -18,7 +18,7 @@ rinn t6n inn 10k
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.xtune.vhold) v(ready) v(vdd_source) v(vddd_source) i(vsupply) i(vdigital)
-tran 1u 15.5m 0 5u
+tran 1u 15.5m 0 1u
 meas tran ready_s when v(ready) = 0.5 rise = 1
 let supply_w = -(i(vsupply) * v(vdd_source) + i(vdigital) * v(vddd_source))
 meas tran power_w avg supply_w from = 13m to = 14m
