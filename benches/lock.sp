@@ -17,11 +17,11 @@ rinp t6p inp 10k
 rinn t6n inn 10k
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(xdut.xtune.vhold) v(ready) v(vdd_source) v(vddd_source) i(vsupply) i(vdigital)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.xtune.vhold) v(xdut.preset) v(ready) v(vdd_source) v(vddd_source) i(vsupply) i(vdigital)
 tran 1u 15.5m 0 1u
 meas tran ready_s when v(ready) = 0.5 rise = 1
 let supply_w = -(i(vsupply) * v(vdd_source) + i(vdigital) * v(vddd_source))
-meas tran power_w avg supply_w from = 13m to = 14m
+meas tran power_w avg supply_w from = 14.5m to = 15.5m
 let ready_ms = ready_s * 1e3
 let power_uw = power_w * 1e6
 print ready_ms power_uw
@@ -30,6 +30,7 @@ let vout = v(outp) - v(outn)
 let vhold = v(xdut.xtune.vhold)
 set wr_singlescale
 set wr_vecnames
-wrdata lock.txt vin vout vhold
+let preset = v(xdut.preset)
+wrdata lock.txt vin vout vhold preset
 .endc
 .end

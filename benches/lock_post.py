@@ -3,28 +3,31 @@
 import argparse
 import os
 
+import numpy as np
+
 import measure
 
 
-def figures(folder, tones=(4000.0, 6000.0), tone_window=(14.5e-3, 15.5e-3), loop_start=0.0, band=2e-3):
-    data = measure.read_columns(os.path.join(folder, "lock.txt"), ["vin", "vout", "vhold"])
+def figures(folder, tones=(4000.0, 6000.0), tone_window=(14.5e-3, 15.5e-3), share=0.01):
+    data = measure.read_columns(os.path.join(folder, "lock.txt"), ["vin", "vout", "vhold", "preset"])
     time = data["time"]
+    loop_start = measure.falling_edge(time, data["preset"])
     start, stop = tone_window
     f0, quality = measure.tone_f0_q(time, data["vin"], data["vout"], start, stop, tones)
     settled = (start - 1.5e-3, start - 0.5e-3)
+    final = float(np.mean(measure.window(time, data["vhold"], *settled)[1]))
     return {
         "f0_hz": f0,
         "tone_q": quality,
         "overshoot_pct": measure.overshoot_pct(time, data["vhold"], loop_start, *settled),
         "vhold_ripple_mvpp": 1e3 * measure.peak_to_peak(time, data["vhold"], *settled),
-        "lock_ms": 1e3 * measure.settling_time(time, data["vhold"], loop_start, *settled, band),
+        "lock_ms": 1e3 * measure.settling_time(time, data["vhold"], loop_start, *settled, share * final),
     }
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--window", nargs=2, type=float)
-    parser.add_argument("--loop-start", type=float)
     arguments = parser.parse_args()
-    given = {"tone_window": tuple(arguments.window) if arguments.window else None, "loop_start": arguments.loop_start}
+    given = {"tone_window": tuple(arguments.window) if arguments.window else None}
     measure.main(lambda folder: figures(folder, **{name: value for name, value in given.items() if value is not None}))

@@ -27,9 +27,16 @@ def read_columns(path, names):
         raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: data holds nan or inf")
+    # ngspice prints time to 10 digits, so steps near a clock edge can share a stamp; the last row stands
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time falls after {time[:-1][step < 0][0]:g} s")
+    keep = np.append(step > 0, True)
+    data = data[keep]
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    time = data[:, 0]
     columns = {"time": time}
     for name in names:
         if name not in header:
@@ -116,6 +123,19 @@ def settling_time(time, values, start, settled_from, settled_to, band):
     if last + 1 >= np.count_nonzero(inside):
         raise MeasureError("the signal does not settle within the record")
     return float(time[inside][last + 1] - start)
+
+
+def falling_edge(time, values):
+    """First time the signal falls through the middle of its range."""
+    middle = (np.max(values) + np.min(values)) / 2
+    if np.max(values) - np.min(values) <= 0:
+        raise MeasureError("the signal never moves")
+    above = values > middle
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("the signal never falls")
+    index = falls[0]
+    return float(np.interp(middle, [values[index + 1], values[index]], [time[index + 1], time[index]]))
 
 
 def peak_to_peak(time, values, start, stop):

@@ -105,7 +105,7 @@ def test_peak_to_peak_anywhere_in_window():
         assert measure.peak_to_peak(time, values, 0.0, 1e-3) == pytest.approx(3e-3, rel=0.05)
 
 
-def lock_record(path, f0, quality):
+def lock_record(path, f0, quality, vhold=None, release=1e-3):
     time = np.arange(0, 17e-3, 1e-6)
     vin = np.zeros_like(time)
     vout = np.zeros_like(time)
@@ -113,8 +113,10 @@ def lock_record(path, f0, quality):
         response = lowpass(tone, f0, quality, 0.99)
         vin += amplitude * np.sin(2 * math.pi * tone * time)
         vout += amplitude * abs(response) * np.sin(2 * math.pi * tone * time + np.angle(response))
-    vhold = step_response(time, 0.6, 0.55, 0.0, 2 * math.pi * 400)
-    write(path, {"time": time, "vin": vin, "vout": vout, "vhold": vhold})
+    if vhold is None:
+        vhold = np.where(time < release, 0.25, step_response(np.maximum(time - release, 0), 0.6, 0.55, 0.25, 2 * math.pi * 400))
+    preset = np.where(time < release, 1.2, 0.0)
+    write(path, {"time": time, "vin": vin, "vout": vout, "vhold": vhold, "preset": preset})
 
 
 def test_lock_figures_known_answer(tmp_path):
@@ -125,11 +127,40 @@ def test_lock_figures_known_answer(tmp_path):
     assert found["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.6 / 0.8), rel=5e-3)
 
 
+def test_lock_time_of_exponential_counts_from_preset_release(tmp_path):
+    time = np.arange(0, 17e-3, 1e-6)
+    release, tau = 2e-3, 0.8e-3
+    vhold = np.where(time < release, 0.0, 0.6 * (1 - np.exp(-np.maximum(time - release, 0) / tau)))
+    lock_record(tmp_path / "lock.txt", 5000.0, 0.707, vhold, release)
+    found = lock_post.figures(str(tmp_path))
+    assert found["lock_ms"] == pytest.approx(1e3 * tau * math.log(100), rel=5e-3)
+
+
+def test_falling_edge_known_answer():
+    time = np.linspace(0, 1e-3, 1001)
+    values = np.where(time < 0.4e-3, 1.2, 0.0)
+    assert measure.falling_edge(time, values) == pytest.approx(0.4e-3, abs=1e-6)
+
+
+def test_falling_edge_ignores_a_rise():
+    time = np.linspace(0, 1e-3, 1001)
+    values = np.where((time > 0.2e-3) & (time < 0.7e-3), 1.2, 0.0)
+    assert measure.falling_edge(time, values) == pytest.approx(0.7e-3, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(time, np.where(time > 0.2e-3, 1.2, 0.0))
+
+
+def test_falling_edge_of_flat_signal_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge(time, np.zeros_like(time))
+
+
 def test_lock_figures_swapped_output_fails(tmp_path):
     lock_record(tmp_path / "lock.txt", 5000.0, 0.707)
     data = np.loadtxt(tmp_path / "lock.txt", skiprows=1)
     data[:, 1], data[:, 2] = data[:, 2].copy(), data[:, 1].copy()
-    write(tmp_path / "lock.txt", {"time": data[:, 0], "vin": data[:, 1], "vout": data[:, 2], "vhold": data[:, 3]})
+    write(tmp_path / "lock.txt", {"time": data[:, 0], "vin": data[:, 1], "vout": data[:, 2], "vhold": data[:, 3], "preset": data[:, 4]})
     with pytest.raises(measure.MeasureError):
         lock_post.figures(str(tmp_path))
 
@@ -141,6 +172,39 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "lock.txt").write_text("time vin vout vhold\n0 1 2\nnot numbers\n")
+    with pytest.raises(measure.MeasureError):
+        lock_post.figures(str(tmp_path))
+
+
+def test_repeated_time_stamps_keep_the_last_row(tmp_path):
+    time = np.array([0.0, 1e-6, 1e-6, 2e-6, 3e-6, 3e-6, 3e-6, 4e-6])
+    values = np.array([0.0, 5.0, 1.0, 2.0, 9.0, 8.0, 3.0, 4.0])
+    write(tmp_path / "record.txt", {"time": time, "value": values})
+    found = measure.read_columns(str(tmp_path / "record.txt"), ["value"])
+    assert list(found["time"]) == [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+    assert list(found["value"]) == [0.0, 1.0, 2.0, 3.0, 4.0]
+
+
+def test_falling_time_fails(tmp_path):
+    write(tmp_path / "record.txt", {"time": np.array([0.0, 2e-6, 1e-6, 3e-6]), "value": np.zeros(4)})
+    with pytest.raises(measure.MeasureError, match="falls"):
+        measure.read_columns(str(tmp_path / "record.txt"), ["value"])
+
+
+def test_single_repeated_time_fails(tmp_path):
+    write(tmp_path / "record.txt", {"time": np.array([1e-6, 1e-6, 1e-6]), "value": np.zeros(3)})
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "record.txt"), ["value"])
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "lock.txt").write_text("")
+    with pytest.raises(measure.MeasureError):
+        lock_post.figures(str(tmp_path))
+
+
+def test_header_without_rows_fails(tmp_path):
+    (tmp_path / "lock.txt").write_text("time vin vout vhold\n")
     with pytest.raises(measure.MeasureError):
         lock_post.figures(str(tmp_path))
 
