@@ -16,13 +16,19 @@ def figures(folder, tones=(4000.0, 6000.0), tone_window=(14.5e-3, 15.5e-3), shar
     f0, quality = measure.tone_f0_q(time, data["vin"], data["vout"], start, stop, tones)
     settled = (start - 1.5e-3, start - 0.5e-3)
     final = float(np.mean(measure.window(time, data["vhold"], *settled)[1]))
-    return {
+    found = {
         "f0_hz": f0,
         "tone_q": quality,
         "overshoot_pct": measure.overshoot_pct(time, data["vhold"], loop_start, *settled),
         "vhold_ripple_mvpp": 1e3 * measure.peak_to_peak(time, data["vhold"], *settled),
-        "lock_ms": 1e3 * measure.settling_time(time, data["vhold"], loop_start, *settled, share * final),
     }
+
+    # an unsettled loop still has an f0 to judge, so the lock time alone is left out
+    try:
+        found["lock_ms"] = 1e3 * measure.settling_time(time, data["vhold"], loop_start, *settled, share * final)
+    except measure.MeasureError as error:
+        print(f"note: no lock time, {error}")
+    return found
 
 
 if __name__ == "__main__":

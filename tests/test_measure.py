@@ -136,6 +136,15 @@ def test_lock_time_of_exponential_counts_from_preset_release(tmp_path):
     assert found["lock_ms"] == pytest.approx(1e3 * tau * math.log(100), rel=5e-3)
 
 
+def test_unsettled_lock_keeps_f0_and_drops_lock_time(tmp_path):
+    time = np.arange(0, 17e-3, 1e-6)
+    vhold = np.where(time < 1e-3, 0.0, 0.05 * (time - 1e-3) / 1e-3)
+    lock_record(tmp_path / "lock.txt", 4700.0, 0.7, vhold)
+    found = lock_post.figures(str(tmp_path))
+    assert found["f0_hz"] == pytest.approx(4700.0, rel=1e-4)
+    assert "lock_ms" not in found
+
+
 def test_falling_edge_known_answer():
     time = np.linspace(0, 1e-3, 1001)
     values = np.where(time < 0.4e-3, 1.2, 0.0)
