@@ -18,12 +18,13 @@ rrst rst_source rst_n 1k
 vpd pd_source 0 pwl(0 0 14.75m 0 {14.75m + 20n} {vddd} 15.75m {vddd} {15.75m + 20n} 0)
 rpd pd_source pd 1k
 
-xdut clk rst_n pd en_bias en_filter en_loop copy isolate preset ready ck ckb vddd 0 logic
+xdut clk rst_n pd en_bias en_filter en_loop acquire copy isolate preset ready ck ckb vddd 0 logic
 
 * loads
 cen_bias en_bias 0 100f
 cen_filter en_filter 0 100f
 cen_loop en_loop 0 100f
+cacquire acquire 0 100f
 ccopy copy 0 100f
 cisolate isolate 0 100f
 cpreset preset 0 100f
@@ -37,7 +38,7 @@ cckb ckb 0 300f
 .control
 save clk rst_n pd ready copy ck ckb
 * the step also caps the time step, so it is kept coarse and the edges are left to breakpoints
-tran 10u 20m
+tran 10u 32m
 
 let half = supply / 2
 let low = supply / 10

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int LOCK_CYCLES   = 64,
-    parameter int WAKE_CYCLES   = 8,
-    parameter int PRESET_CYCLES = 4
+    parameter int LOCK_CYCLES    = 64,
+    parameter int ACQUIRE_CYCLES = 48,
+    parameter int PRESET_CYCLES  = 4
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -11,21 +11,21 @@ module sequencer #(
     output logic en_bias,
     output logic en_filter,
     output logic en_loop,
+    output logic acquire,
     output logic copy,
     output logic isolate,
     output logic preset,
     output logic ready
 );
 
-    localparam int LONGEST =
-        (LOCK_CYCLES > WAKE_CYCLES ? LOCK_CYCLES : WAKE_CYCLES) > PRESET_CYCLES
-            ? (LOCK_CYCLES > WAKE_CYCLES ? LOCK_CYCLES : WAKE_CYCLES)
-            : PRESET_CYCLES;
+    localparam int LONGEST = LOCK_CYCLES > PRESET_CYCLES ? LOCK_CYCLES : PRESET_CYCLES;
     localparam int COUNT_WIDTH = LONGEST > 1 ? $clog2(LONGEST) : 1;
 
     localparam logic [COUNT_WIDTH-1:0] LOCK_LOAD   = COUNT_WIDTH'(LOCK_CYCLES - 1);
-    localparam logic [COUNT_WIDTH-1:0] WAKE_LOAD   = COUNT_WIDTH'(WAKE_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] PRESET_LOAD = COUNT_WIDTH'(PRESET_CYCLES - 1);
+
+    // the count runs down, so acquisition holds while the count is at or above this value
+    localparam logic [COUNT_WIDTH-1:0] TRACK_FROM  = COUNT_WIDTH'(LOCK_CYCLES - ACQUIRE_CYCLES);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -100,12 +100,13 @@ module sequencer #(
                     end
                 end
 
+            // the held value may have leaked to a rail in a long power-down, so the full count runs
             WAKING:
                 if (pd_sync) begin
                     state_next = ISOLATING;
                 end else begin
                     state_next = ACQUIRING;
-                    count_next = WAKE_LOAD;
+                    count_next = LOCK_LOAD;
                 end
 
             default:
@@ -115,11 +116,12 @@ module sequencer #(
 
     // registered outputs
     logic powered, powered_next;
-    logic en_loop_next, isolate_next, preset_next, ready_next;
+    logic en_loop_next, acquire_next, isolate_next, preset_next, ready_next;
 
     always_comb begin
         powered_next = 1'b0;
         en_loop_next = 1'b0;
+        acquire_next = 1'b0;
         isolate_next = 1'b0;
         preset_next  = 1'b0;
         ready_next   = 1'b0;
@@ -132,16 +134,18 @@ module sequencer #(
             ACQUIRING: begin
                 powered_next = 1'b1;
                 en_loop_next = 1'b1;
+                acquire_next = ACQUIRE_CYCLES > 0 && count_next >= TRACK_FROM;
             end
             LOCKED: begin
                 powered_next = 1'b1;
                 en_loop_next = 1'b1;
                 ready_next   = 1'b1;
             end
-            // the loop stays as it was for this cycle, because C_int is cut off before it stops
+            // the loop and its mode hold for this cycle, because C_int is cut off before they change
             ISOLATING: begin
                 powered_next = 1'b1;
                 en_loop_next = en_loop;
+                acquire_next = acquire;
                 isolate_next = 1'b1;
             end
             POWERED_DOWN:
@@ -161,6 +165,7 @@ module sequencer #(
             held_valid <= 1'b0;
             powered    <= 1'b0;
             en_loop    <= 1'b0;
+            acquire    <= 1'b0;
             isolate    <= 1'b0;
             preset     <= 1'b0;
             ready      <= 1'b0;
@@ -169,6 +174,7 @@ module sequencer #(
             count   <= count_next;
             powered <= powered_next;
             en_loop <= en_loop_next;
+            acquire <= acquire_next;
             isolate <= isolate_next;
             preset  <= preset_next;
             ready   <= ready_next;

@@ -2,43 +2,48 @@
 
 module tb_sequencer;
 
-    localparam int LOCK_CYCLES   = 64;
-    localparam int WAKE_CYCLES   = 8;
-    localparam int PRESET_CYCLES = 4;
-    localparam realtime PERIOD   = 200_000.0;
+    localparam int LOCK_CYCLES    = 64;
+    localparam int ACQUIRE_CYCLES = 48;
+    localparam int PRESET_CYCLES  = 4;
+    localparam realtime PERIOD    = 200_000.0;
 
     // analog stand-in
-    // C_int moves a fixed fraction of its error each cycle, and a capacitor left on a disabled
-    // loop drains, so a wrong order in the sequences shows up as an f0 error at READY.
-    localparam real LOCK_POINT   = 0.55;
-    localparam real SETTLE       = 0.12;
-    localparam real DRAIN        = 0.02;
-    localparam real F0_PER_VOLT  = 100.0;
-    localparam real F0_TOLERANCE = 3.0;
+    // C_int moves a fixed fraction of its error each cycle, a larger one while acquiring, and a
+    // capacitor left on a disabled loop drains, so a wrong order in the sequences or a missing
+    // acquisition shows up as an f0 error at READY.
+    localparam real LOCK_POINT     = 0.55;
+    localparam real PRESET_LEVEL   = 0.22;
+    localparam real RAIL           = 1.2;
+    localparam real SETTLE_ACQUIRE = 0.12;
+    localparam real SETTLE_TRACK   = 0.02;
+    localparam real DRAIN          = 0.02;
+    localparam real F0_PER_VOLT    = 100.0;
+    localparam real F0_TOLERANCE   = 3.0;
 
-    localparam int EN_BIAS   = 0;
-    localparam int EN_FILTER = 1;
-    localparam int EN_LOOP   = 2;
-    localparam int ISOLATE   = 3;
-    localparam int PRESET    = 4;
-    localparam int READY     = 5;
-    localparam int REGISTERED = 6;
-    localparam int HISTORY   = 8;
+    localparam int EN_BIAS    = 0;
+    localparam int EN_FILTER  = 1;
+    localparam int EN_LOOP    = 2;
+    localparam int ISOLATE    = 3;
+    localparam int PRESET     = 4;
+    localparam int READY      = 5;
+    localparam int ACQUIRE    = 6;
+    localparam int REGISTERED = 7;
+    localparam int HISTORY    = 8;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic pd = 1'b0;
     logic clock_running = 1'b1;
-    wire  en_bias, en_filter, en_loop, copy, isolate, preset, ready;
+    wire  en_bias, en_filter, en_loop, acquire, copy, isolate, preset, ready;
 
     sequencer #(
         .LOCK_CYCLES(LOCK_CYCLES),
-        .WAKE_CYCLES(WAKE_CYCLES),
+        .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
         .PRESET_CYCLES(PRESET_CYCLES)
     ) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd),
-        .en_bias(en_bias), .en_filter(en_filter), .en_loop(en_loop), .copy(copy),
-        .isolate(isolate), .preset(preset), .ready(ready)
+        .en_bias(en_bias), .en_filter(en_filter), .en_loop(en_loop), .acquire(acquire),
+        .copy(copy), .isolate(isolate), .preset(preset), .ready(ready)
     );
 
     int failures = 0;
@@ -69,13 +74,21 @@ module tb_sequencer;
 
     always @(negedge clk) begin
         if (preset === 1'b1 && isolate === 1'b0) begin
-            vctrl = 0.0;
-            vhold = 0.0;
+            vctrl = PRESET_LEVEL;
+            vhold = PRESET_LEVEL;
         end else if (isolate === 1'b0) begin
-            if (en_loop === 1'b1 && en_bias === 1'b1) vctrl = vctrl + SETTLE * (LOCK_POINT - vctrl);
-            else vctrl = vctrl > DRAIN ? vctrl - DRAIN : 0.0;
+            if (en_loop === 1'b1 && en_bias === 1'b1)
+                vctrl = vctrl + (acquire === 1'b1 ? SETTLE_ACQUIRE : SETTLE_TRACK) * (LOCK_POINT - vctrl);
+            else
+                vctrl = vctrl > DRAIN ? vctrl - DRAIN : 0.0;
         end
     end
+
+    // both capacitors leaked to one rail in a long power-down
+    task automatic leak_to(input real level);
+        vctrl = level;
+        vhold = level;
+    endtask
 
     // copy pulses
     realtime copy_rise_time;
@@ -105,7 +118,7 @@ module tb_sequencer;
     end
 
     // outputs that move while CLK is stopped
-    always @(en_bias or en_filter or en_loop or isolate or preset or ready or copy)
+    always @(en_bias or en_filter or en_loop or acquire or isolate or preset or ready or copy)
         if (!clock_running && rst_n === 1'b1) fail("an output moved while CLK was stopped");
 
     // sampling
@@ -114,7 +127,7 @@ module tb_sequencer;
     int changed_at [0:REGISTERED-1][0:HISTORY-1];
     logic changed_to [0:REGISTERED-1][0:HISTORY-1];
 
-    assign sampled = {ready, preset, isolate, en_loop, en_filter, en_bias};
+    assign sampled = {acquire, ready, preset, isolate, en_loop, en_filter, en_bias};
 
     task automatic count_unknowns();
         if (reset_applied) begin
@@ -129,6 +142,8 @@ module tb_sequencer;
         if (en_loop && !en_bias) fail("loop enabled without bias");
         if (preset && (en_loop || isolate || !en_bias)) fail("preset outside its step");
         if (ready && (!en_loop || isolate || preset)) fail("READY with the loop not running");
+        if (acquire && !en_loop) fail("acquisition current with the loop disabled");
+        if (acquire && (ready || preset)) fail("acquisition current outside the lock count");
         if (ready && (f0_error(vhold) > F0_TOLERANCE || f0_error(vhold) < -F0_TOLERANCE))
             fail($sformatf("READY with f0 off by %.2f %%", f0_error(vhold)));
         if (previous[EN_LOOP] && !en_loop && !previous[ISOLATE])
@@ -182,6 +197,7 @@ module tb_sequencer;
             ISOLATE:   return "isolate";
             PRESET:    return "preset";
             READY:     return "ready";
+            ACQUIRE:   return "acquire";
             default:   return "?";
         endcase
     endfunction
@@ -244,16 +260,24 @@ module tb_sequencer;
         expect_changes(step, PRESET, 2);
         expect_edge(step, EN_LOOP, 0, 1'b1, start + PRESET_CYCLES);
         expect_changes(step, EN_LOOP, 1);
+        expect_edge(step, ACQUIRE, 0, 1'b1, start + PRESET_CYCLES);
+        expect_edge(step, ACQUIRE, 1, 1'b0, start + PRESET_CYCLES + ACQUIRE_CYCLES);
+        expect_changes(step, ACQUIRE, 2);
         expect_edge(step, READY, 0, 1'b1, start + PRESET_CYCLES + LOCK_CYCLES);
         expect_changes(step, READY, 1);
         expect_copies(step, start + PRESET_CYCLES, start + PRESET_CYCLES + LOCK_CYCLES + 1);
     endtask
 
     // power-down entry, PD raised in cycle start
-    task automatic check_entry(input string step, input int start, input bit locked);
+    task automatic check_entry(input string step, input int start, input bit locked,
+                               input bit acquiring = 1'b0);
         expect_edge(step, ISOLATE, 0, 1'b1, start + 3);
         expect_power(step, 0, 1'b0, start + 4);
         expect_edge(step, EN_LOOP, 0, 1'b0, start + 4);
+        if (acquiring)
+            expect_edge(step, ACQUIRE, 0, 1'b0, start + 4);
+        else if (changes[ACQUIRE] > 0 && changed_at[ACQUIRE][0] <= start + 4)
+            fail($sformatf("%s: acquire moved in cycle %0d of the entry", step, changed_at[ACQUIRE][0]));
         expect_copy_count(step, start + 2, start + 4, 0);
         if (copy_first_cycle >= 0 && copy_first_cycle <= start + 1)
             expect_copy_count(step, copy_first_cycle, start + 1, start + 2 - copy_first_cycle);
@@ -263,16 +287,21 @@ module tb_sequencer;
 
     // wake-up from a valid hold, PD released at cycle start
     task automatic check_wake(input string step, input int start);
-        run_until(start + WAKE_CYCLES + 6);
+        run_until(start + LOCK_CYCLES + 6);
         expect_power(step, 0, 1'b1, start + 3);
         expect_edge(step, ISOLATE, 0, 1'b0, start + 4);
         expect_edge(step, EN_LOOP, 0, 1'b1, start + 4);
-        expect_edge(step, READY, 0, 1'b1, start + 4 + WAKE_CYCLES);
-        expect_copies(step, start + 4, start + WAKE_CYCLES + 5);
+        expect_changes(step, PRESET, 0);
+        expect_edge(step, ACQUIRE, 0, 1'b1, start + 4);
+        expect_edge(step, ACQUIRE, 1, 1'b0, start + 4 + ACQUIRE_CYCLES);
+        expect_changes(step, ACQUIRE, 2);
+        expect_edge(step, READY, 0, 1'b1, start + 4 + LOCK_CYCLES);
+        expect_copies(step, start + 4, start + LOCK_CYCLES + 5);
     endtask
 
     int start;
     real held;
+    real rails [2] = '{RAIL, 0.0};
 
     initial begin
         for (int i = 0; i < REGISTERED; i++) changes[i] = 0;
@@ -300,7 +329,7 @@ module tb_sequencer;
         pd = 1'b1;
         run_until(start + 40);
         check_entry("entry", start, 1'b1);
-        expect_outputs("power-down", 6'b001000);
+        expect_outputs("power-down", 7'b0001000);
         held = vhold;
 
         // wake-up
@@ -321,7 +350,7 @@ module tb_sequencer;
         clock_running = 1'b0;
         held = vhold;
         #(50 * PERIOD);
-        expect_outputs("clock stopped after PD", 6'b001000);
+        expect_outputs("clock stopped after PD", 7'b0001000);
         expect_held("clock stopped after PD", held);
         clock_running = 1'b1;
         run_until(cycle + 10);
@@ -339,14 +368,16 @@ module tb_sequencer;
             pd = 1'b1;
             run_until(start + length);
             pd = 1'b0;
-            run_until(start + 6 + WAKE_CYCLES + 2);
+            run_until(start + 6 + LOCK_CYCLES + 2);
             check_entry($sformatf("%0d-cycle PD", length), start, 1'b1);
             expect_power($sformatf("%0d-cycle PD", length), 1, 1'b1, start + 5);
             expect_edge($sformatf("%0d-cycle PD", length), ISOLATE, 1, 1'b0, start + 6);
             expect_edge($sformatf("%0d-cycle PD", length), EN_LOOP, 1, 1'b1, start + 6);
-            expect_edge($sformatf("%0d-cycle PD", length), READY, 1, 1'b1, start + 6 + WAKE_CYCLES);
-            expect_copy_count($sformatf("%0d-cycle PD", length), start, start + 7 + WAKE_CYCLES,
-                              4 + WAKE_CYCLES);
+            expect_edge($sformatf("%0d-cycle PD", length), ACQUIRE, 0, 1'b1, start + 6);
+            expect_edge($sformatf("%0d-cycle PD", length), ACQUIRE, 1, 1'b0, start + 6 + ACQUIRE_CYCLES);
+            expect_edge($sformatf("%0d-cycle PD", length), READY, 1, 1'b1, start + 6 + LOCK_CYCLES);
+            expect_copy_count($sformatf("%0d-cycle PD", length), start, start + 7 + LOCK_CYCLES,
+                              4 + LOCK_CYCLES);
         end
 
         // PD again during the wake-up loop run
@@ -365,6 +396,8 @@ module tb_sequencer;
         expect_edge("PD during wake-up", ISOLATE, 1, 1'b1, start + 8);
         expect_edge("PD during wake-up", EN_LOOP, 0, 1'b1, start + 4);
         expect_edge("PD during wake-up", EN_LOOP, 1, 1'b0, start + 9);
+        expect_edge("PD during wake-up", ACQUIRE, 0, 1'b1, start + 4);
+        expect_edge("PD during wake-up", ACQUIRE, 1, 1'b0, start + 9);
         expect_changes("PD during wake-up", READY, 0);
         expect_copies("PD during wake-up", start + 4, start + 6);
         mark();
@@ -386,11 +419,27 @@ module tb_sequencer;
         expect_power("PD during bias step", 1, 1'b0, start + 5);
         expect_changes("PD during bias step", ISOLATE, 0);
         expect_changes("PD during bias step", EN_LOOP, 0);
+        expect_changes("PD during bias step", ACQUIRE, 0);
         expect_no_copy("PD during bias step");
         mark();
         start = cycle;
         pd = 1'b0;
         check_wake("wake-up after PD during bias step", start);
+
+        // long power-down that leaves both capacitors at a rail, then the full count from there
+        foreach (rails[i]) begin
+            run_until(cycle + 5);
+            mark();
+            start = cycle;
+            pd = 1'b1;
+            run_until(start + 20);
+            check_entry($sformatf("power-down to %.1f V", rails[i]), start, 1'b1);
+            leak_to(rails[i]);
+            mark();
+            start = cycle;
+            pd = 1'b0;
+            check_wake($sformatf("wake-up from %.1f V", rails[i]), start);
+        end
 
         // CLK stopped high while locked
         run_until(cycle + 5);
@@ -398,7 +447,7 @@ module tb_sequencer;
         clock_running = 1'b0;
         held = vhold;
         #(25 * PERIOD);
-        expect_outputs("clock stopped high", 6'b100111);
+        expect_outputs("clock stopped high", 7'b0100111);
         expect_held("clock stopped high", held);
         clock_running = 1'b1;
         run_until(cycle + 5);
@@ -421,7 +470,7 @@ module tb_sequencer;
         start = cycle;
         pd = 1'b1;
         run_until(start + 20);
-        check_entry("PD during acquisition", start, 1'b0);
+        check_entry("PD during acquisition", start, 1'b0, 1'b1);
         mark();
         start = cycle;
         pd = 1'b0;
@@ -443,6 +492,7 @@ module tb_sequencer;
         expect_edge("PD during preset", ISOLATE, 0, 1'b1, start + 6);
         expect_power("PD during preset", 1, 1'b0, start + 7);
         expect_changes("PD during preset", EN_LOOP, 0);
+        expect_changes("PD during preset", ACQUIRE, 0);
         expect_no_copy("PD during preset");
         mark();
         start = cycle;

@@ -48,7 +48,13 @@ MUTANTS = {
     "one synchroniser stage for PD": ("{pd_sync, pd_meta} <= {pd_meta, pd};",
                                       "{pd_sync, pd_meta} <= {pd, pd};"),
     "wake-up without the bias step": ("state_next = WAKING;",
-                                      "begin state_next = ACQUIRING; count_next = WAKE_LOAD; end"),
+                                      "begin state_next = ACQUIRING; count_next = LOCK_LOAD; end"),
+    "wake-up from the held value with a short count": (
+        "state_next = ACQUIRING;\n                    count_next = LOCK_LOAD;\n                end\n\n            default:",
+        "state_next = ACQUIRING;\n                    count_next = COUNT_WIDTH'(7);\n                end\n\n            default:"),
+    "acquisition through the whole lock count": ("acquire_next = ACQUIRE_CYCLES > 0 && count_next >= TRACK_FROM;",
+                                                 "acquire_next = 1'b1;"),
+    "acquisition dropped before the isolation": ("acquire_next = acquire;", "acquire_next = 1'b0;"),
 }
 
 

@@ -107,37 +107,37 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 -750 0 0 {name=MR1 l=0.13u w=0.15u ng=1 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -780 0 0 {name=l49 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 680 -750 0 0 {name=l50 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 720 -720 0 0 {name=l51 sig_type=std_logic lab=mr}
+C {lab_pin.sym} 720 -720 0 0 {name=l51 sig_type=std_logic lab=vpreset}
 C {lab_pin.sym} 720 -750 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {minimum size, low leakage} 745 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=MR2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -630 0 0 {name=l53 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 680 -600 0 0 {name=l54 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 720 -570 0 0 {name=l55 sig_type=std_logic lab=mr}
+C {lab_pin.sym} 720 -570 0 0 {name=l55 sig_type=std_logic lab=vpreset}
 C {lab_pin.sym} 720 -600 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {minimum size, low leakage} 745 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -450 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 -480 0 0 {name=l57 sig_type=std_logic lab=mr}
+C {lab_pin.sym} 720 -480 0 0 {name=l57 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 680 -450 0 0 {name=l58 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 720 -420 0 0 {name=l59 sig_type=std_logic lab=mrs}
 C {lab_pin.sym} 720 -450 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {stacked pair, 80 pA off at 70 C} 745 -470 0 0 0.2 0.2 {}
+T {foot of the divider, stacked pair, 80 pA off at 70 C} 745 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -330 0 0 {name=l61 sig_type=std_logic lab=mrs}
 C {lab_pin.sym} 680 -300 0 0 {name=l62 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 720 -270 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 -300 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {stacked pair, 80 pA off at 70 C} 745 -320 0 0 0.2 0.2 {}
+T {foot of the divider, stacked pair, 80 pA off at 70 C} 745 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -150 0 0 {name=MRP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -180 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 -150 0 0 {name=l66 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 720 -120 0 0 {name=l67 sig_type=std_logic lab=mr}
+C {lab_pin.sym} 720 -120 0 0 {name=l67 sig_type=std_logic lab=vpreset}
 C {lab_pin.sym} 720 -150 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {holds mr at vdd while open} 745 -170 0 0 0.2 0.2 {}
+T {holds vpreset at vdd while open} 745 -170 0 0 0.2 0.2 {}
 T {c_int and c_hold, 40 pF each} 1200 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -750 0 0 {name=CI1 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -780 0 0 {name=l69 sig_type=std_logic lab=vctrl}
@@ -191,3 +191,80 @@ C {sg13g2_pr/cap_cpara.sym} 2300 -500 0 0 {name=CW3 model=cparasitic C=5f spicep
 C {lab_pin.sym} 2300 -530 0 0 {name=l93 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 2300 -470 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {route from loop_ota} 2325 -510 0 0 0.2 0.2 {}
+T {preset reference} 700 100 0 0 0.3 0.3 {}
+T {nine units above the tap, two below} 1200 150 0 0 0.2 0.2 {}
+T {vpreset is 2/11 of vdd (0.20 V at slow, 0.24 V at fast), at least 0.2 V under every corner's lock point.
+the divider draws current only while preset is high, and vpreset sits at vdd otherwise.} 700 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 250 0 0 {name=MPP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 220 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 250 0 0 {name=l96 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 720 280 0 0 {name=l97 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 720 250 0 0 {name=l98 sig_type=std_logic lab=vdd}
+T {inverter} 745 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 370 0 0 {name=l99 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 680 400 0 0 {name=l100 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 720 430 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 400 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {minimum length leaks least} 745 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 550 0 0 {name=MDT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 520 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 550 0 0 {name=l104 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 720 580 0 0 {name=l105 sig_type=std_logic lab=dt}
+C {lab_pin.sym} 720 550 0 0 {name=l106 sig_type=std_logic lab=vdd}
+T {top of the divider, 20 kOhm against 3 MOhm} 745 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 250 0 0 {name=RT1 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1200 220 0 0 {name=l107 sig_type=std_logic lab=dt}
+C {lab_pin.sym} 1200 280 0 0 {name=l108 sig_type=std_logic lab=dv1}
+T {unit, 330 kOhm at tt} 1225 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1350 250 0 0 {name=RT2 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1350 220 0 0 {name=l109 sig_type=std_logic lab=dv1}
+C {lab_pin.sym} 1350 280 0 0 {name=l110 sig_type=std_logic lab=dv2}
+T {unit, 330 kOhm at tt} 1375 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 250 0 0 {name=RT3 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1500 220 0 0 {name=l111 sig_type=std_logic lab=dv2}
+C {lab_pin.sym} 1500 280 0 0 {name=l112 sig_type=std_logic lab=dv3}
+T {unit, 330 kOhm at tt} 1525 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1650 250 0 0 {name=RT4 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1650 220 0 0 {name=l113 sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 1650 280 0 0 {name=l114 sig_type=std_logic lab=dv4}
+T {unit, 330 kOhm at tt} 1675 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 250 0 0 {name=RT5 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1800 220 0 0 {name=l115 sig_type=std_logic lab=dv4}
+C {lab_pin.sym} 1800 280 0 0 {name=l116 sig_type=std_logic lab=dv5}
+T {unit, 330 kOhm at tt} 1825 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1950 250 0 0 {name=RT6 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1950 220 0 0 {name=l117 sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 1950 280 0 0 {name=l118 sig_type=std_logic lab=dv6}
+T {unit, 330 kOhm at tt} 1975 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 250 0 0 {name=RT7 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 2100 220 0 0 {name=l119 sig_type=std_logic lab=dv6}
+C {lab_pin.sym} 2100 280 0 0 {name=l120 sig_type=std_logic lab=dv7}
+T {unit, 330 kOhm at tt} 2125 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2250 250 0 0 {name=RT8 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 2250 220 0 0 {name=l121 sig_type=std_logic lab=dv7}
+C {lab_pin.sym} 2250 280 0 0 {name=l122 sig_type=std_logic lab=dv8}
+T {unit, 330 kOhm at tt} 2275 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 250 0 0 {name=RT9 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 2400 220 0 0 {name=l123 sig_type=std_logic lab=dv8}
+C {lab_pin.sym} 2400 280 0 0 {name=l124 sig_type=std_logic lab=vpreset}
+T {unit, 330 kOhm at tt} 2425 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 550 0 0 {name=RB1 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1200 520 0 0 {name=l125 sig_type=std_logic lab=vpreset}
+C {lab_pin.sym} 1200 580 0 0 {name=l126 sig_type=std_logic lab=db}
+T {unit, 330 kOhm at tt} 1225 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1350 550 0 0 {name=RB2 w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1350 520 0 0 {name=l127 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1350 580 0 0 {name=l128 sig_type=std_logic lab=mb}
+T {unit, 330 kOhm at tt} 1375 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 -350 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2300 -380 0 0 {name=l129 sig_type=std_logic lab=vpreset}
+C {lab_pin.sym} 2300 -320 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {route to the preset switches} 2325 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 -200 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2300 -230 0 0 {name=l131 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 2300 -170 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {inverter to the divider} 2325 -210 0 0 0.2 0.2 {}
