@@ -1,4 +1,4 @@
-* whole circuit locks, sleeps for 10 ms and wakes; f0 2 ms after wake-up against its final value
+* whole circuit locks, sleeps for 10 ms and wakes; f0 2 ms after wake-up against its value after ready
 .include spice/nonius.sp
 .include benches/whole_circuit.sp
 
@@ -15,7 +15,7 @@ rinn t6n inn 10k
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.xtune.vhold) v(ready)
-tran 1u 29.5m 0 1u
+tran 1u 40.5m 0 1u
 meas tran wake_ready_s when v(ready) = 0.5 rise = 2
 let wake_ready_ms = (wake_ready_s - 24.5m) * 1e3
 print wake_ready_ms

@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import hd3_post  # noqa: E402
 import lock_post  # noqa: E402
+import wake_post  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -229,3 +231,57 @@ def test_post_script_exits_nonzero_without_data(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "error:" in done.stdout
+
+
+def wake_record(path, f0_early, f0_final, f0_other=5000.0):
+    time = np.arange(0, 40.501e-3, 1e-6)
+    vin = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    f0 = np.where((time >= 26.5e-3) & (time < 27.5e-3), f0_early, np.where(time >= 39.5e-3, f0_final, f0_other))
+    for tone, amplitude in ((4000, 0.01), (6000, 0.012)):
+        vin += amplitude * np.sin(2 * math.pi * tone * time)
+        for value in np.unique(f0):
+            response = lowpass(tone, value, 0.707, 0.99)
+            inside = f0 == value
+            vout[inside] += amplitude * abs(response) * np.sin(2 * math.pi * tone * time[inside] + np.angle(response))
+    write(path, {"time": time, "vin": vin, "vout": vout, "vhold": np.full_like(time, 0.6)})
+
+
+@pytest.mark.parametrize("early, final", [(4900.0, 5000.0), (5000.0, 4900.0)])
+def test_wake_error_against_final_value_either_way(tmp_path, early, final):
+    wake_record(tmp_path / "wake.txt", early, final)
+    found = wake_post.figures(str(tmp_path))
+    assert found["f0_wake_hz"] == pytest.approx(early, rel=1e-4)
+    assert found["f0_final_hz"] == pytest.approx(final, rel=1e-4)
+    assert found["f0_error_pct"] == pytest.approx(100 * abs(early - final) / final, rel=1e-3)
+
+
+def test_wake_short_record_fails(tmp_path):
+    wake_record(tmp_path / "wake.txt", 5000.0, 5000.0)
+    data = np.loadtxt(tmp_path / "wake.txt", skiprows=1)[:30000]
+    write(tmp_path / "wake.txt", {"time": data[:, 0], "vin": data[:, 1], "vout": data[:, 2], "vhold": data[:, 3]})
+    with pytest.raises(measure.MeasureError):
+        wake_post.figures(str(tmp_path))
+
+
+def test_wake_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        wake_post.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("third, second", [(0.01, 0.003), (0.003, 0.01)])
+def test_hd3_figures_known_answer(tmp_path, third, second):
+    time = np.arange(0, 15.501e-3, 1e-6)
+    vout = 0.1 * np.sin(2 * math.pi * 1000 * time) + 0.1 * third * np.sin(2 * math.pi * 3000 * time + 0.4)
+    vout += 0.1 * second * np.sin(2 * math.pi * 2000 * time)
+    write(tmp_path / "hd3.txt", {"time": time, "vout": vout})
+    found = hd3_post.figures(str(tmp_path))
+    assert found["hd3_dbc"] == pytest.approx(20 * math.log10(third), abs=0.01)
+    assert found["hd2_dbc"] == pytest.approx(20 * math.log10(second), abs=0.01)
+    assert found["out_mvpp"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_hd3_missing_column_fails(tmp_path):
+    write(tmp_path / "hd3.txt", {"time": np.arange(0, 15.501e-3, 1e-6), "vin": np.zeros(15501)})
+    with pytest.raises(measure.MeasureError):
+        hd3_post.figures(str(tmp_path))
