@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
    * - R6
      - VCTRL carries 34 mVpp of ripple at 10 kHz, which modulates both filters by 2.2% and spoils an overshoot read on VCTRL.
      - costs margin
-     - Both filters take VHOLD, copied from VCTRL once a clock period as CLK rises. Overshoot is read on VHOLD, and reset presets both capacitors to VSS, at least 0.2 V below every lock point.
+     - Both filters take VHOLD, copied from VCTRL by a pulse of a few microseconds after each rising CLK edge. Overshoot is read on VHOLD, and reset presets both capacitors to VPRESET (2/11 of VDD), at least 0.2 V below every lock point.
      - lock prints overshoot_pct (loop_stability) and the VHOLD ripple in mVpp
    * - R7
      - At slow the tails carry twice the typical current, so an OTA with 40 dB of gain at typical has 34 dB to 36 dB there, and Q falls to 0.64.
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
    * - R9
      - PD 1 ms after reset holds an f0 error of 11% to 20%, and READY rises 1.6 ms after wake-up with f0 still 3% to 13% off.
      - minor (no row)
-     - The sequencer keeps a held-valid flag that is set only by a finished acquisition. A wake-up without it runs the full acquisition.
+     - The sequencer keeps a held-valid flag that is set only by a finished acquisition and cleared at every wake-up. A wake-up without it presets the capacitors before the acquisition.
      - sequencer testbench case with PD during the first acquisition
    * - R10
      - As I_TUNE goes to zero the replica's output and the detector's signal vanish, so an offset of the wrong sign can hold VCTRL at the rail.
@@ -72,3 +72,104 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
      - minor
      - The CI budget counts about 40 whole-circuit transients on 8 cores.
      - the measured CI time in the README
+   * - R13
+     - Found in the first landing's lock runs: from a preset at VSS the loop integrator slewed VHOLD at 35 mV/ms at tt and 18 mV/ms at slow, because the replica's output at the clock frequency is small far from lock. READY rose with f0 25% low at tt and 53% low at slow.
+     - blocks f0
+     - The preset now connects C_int and C_HOLD to 2/11 of VDD (0.22 V at tt), 0.2 V or more below every lock point, and the sequencer raises acquire for the first ACQUIRE_CYCLES of the count, which gives the loop integrator about five times its tracking transconductance and output current.
+     - lock prints lock_ms (VHOLD within 1% of its final value, from the end of the preset) at every corner; f0 and f0_mismatch
+
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, without simulation, raised five cases. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a power-down of seconds, C_int and C_HOLD drift to a rail at the budgeted 10 pA, but the held-valid flag still records a finished lock, so READY rose 8 cycles after wake-up on a filter tens of percent out of tune.
+     - blocks READY
+     - Every wake-up runs the full LOCK_CYCLES count, with the acquisition current for the first ACQUIRE_CYCLES, before READY. The flag only decides whether the preset runs first, and it is cleared at every wake-up and set again at READY.
+     - sequencer testbench, wake-up after a long power-down with both capacitors at a rail; a whole-circuit wake-up from each rail is not built yet and is listed in the open items
+   * - S2
+     - With CLK required only until READY, a stopped clock freezes the chopper and commutator, VCTRL runs to a rail, and a later power-down stores it as a valid lock.
+     - minor (no row)
+     - The pin table requires CLK whenever PD is low and for four rising edges after PD rises.
+     - sequencer testbench cases with CLK stopped high and low
+   * - S3
+     - Mismatch in a mirror after the commutator is a DC error that the loop balances with a phase error, 2% of f0 for 1% of mismatch.
+     - blocks f0_mismatch
+     - loop_ota commutates its mirror devices together with the pair's currents, and the acquisition units sit on the commutated gates, so the mirror's mismatch has no mean. The boosters of its regulated cascodes are not commutated and leave 83 pA (one sigma) at fast, 0.39% of f0, which is still open.
+     - f0_mismatch, 8 samples at each corner
+   * - S4
+     - A copy that lasts the whole low half of the clock puts VCTRL's 10 kHz ripple on both filters and lets the ripple's shape decide the held value.
+     - costs f0 margin
+     - Still open. A one-shot that copies for a few microseconds after each rising CLK edge was built and worked as a block, but the whole-circuit transients stop at the end of its pulse (failure note "Copy one-shot stops the whole-circuit transient"). The copy still lasts the low half of the clock, and the open items list it.
+     - lock prints vhold_ripple_mvpp and lock_ms at every corner
+   * - S5
+     - The loop pair's offset has no mean only at 50% duty cycle. With 10 mV of offset, 49% duty moves f0 by 1.2% and 45% by about 6%, and no tolerance is given to the user.
+     - costs f0 margin
+     - Not built yet. The duty-cycle tolerance is to be derived with the model's sweep and stated in the pin table; until then it is an open item.
+     - the model's duty-cycle record, not built yet
+
+Review of the acquisition mode
+------------------------------
+
+The acquisition mode changed the plan, so a fresh reviewer with only the specification, the plan and the change worked its cases by hand and with small numerical models before it was built. The change as reviewed acquired for 48 of the 64 cycles and copied during the whole low half of the clock, which is also how it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - With the half-period copy, VHOLD carries 62 mVpp of ripple at fast while acquiring, the held value settles 18 mV low, and when acquire falls the loop is left 0.74% off at READY with only 16 tracking cycles to recover.
+     - costs f0 margin
+     - Partly handled. The acquisition keeps 48 of the 64 cycles, so 16 tracking cycles remain before READY. The short copy that would remove the step is still open (S4).
+     - lock (f0 and lock_ms) at every corner
+   * - A2
+     - The same ripple puts VHOLD's peak 21.8% of the step above its final value at fast, over the 20% limit of loop_stability.
+     - blocks loop_stability
+     - Still open with the short copy (S4). The lock bench reads the overshoot from the end of the preset, so the step is about 0.2 V at fast, and measures it there.
+     - lock (overshoot_pct) at every corner
+   * - A3
+     - At a wake-up the detector sees the replica and bias starting and integrates that error at the acquisition current, 4.8% of f0 at tt 2 ms later for a start-up time constant of 0.5 ms.
+     - blocks wake
+     - A wake-up with a valid flag waits WAKE_CYCLES (8) with the bias, filters and loop integrator on but C_int and C_HOLD isolated, so the filters run from the held VHOLD, and only then acquires.
+     - wake at every corner
+   * - A4
+     - After a long power-down with both capacitors at VSS the slow corner acquires from 0 V and READY rises 1.0% low, or 3.8% low with 30% less detector gain. A PD during acquisition leaves a low value marked as held.
+     - costs f0 margin
+     - The flag is cleared at every wake-up and set only at READY. A comparison of VHOLD with VPRESET at wake-up, which would preset a capacitor that leaked low, is not built yet and is listed in the open items.
+     - sequencer testbench; whole-circuit wake-up from a rail not built yet
+   * - A5
+     - The slow corner reaches 1% of its final value only at cycle 35 of 48 acquisition cycles, and misses with 30% less detector gain.
+     - costs margin
+     - ACQUIRE_CYCLES stays 48, because with the copy on the low half of the clock a longer acquisition leaves less time to recover from the step of A1. The slow corner's lock time is measured in every CI run.
+     - lock (lock_ms) at slow
+   * - A6
+     - A reset while powered down with the clock stopped could enable the bias and the preset reference with no clock to end the count.
+     - minor
+     - Already handled. Reset holds every output low, and the preset count starts only on clock edges after the synchronised PD falls.
+     - sequencer testbench reset cases; powerdown
+   * - A7
+     - A preset of 0.25 V from a divider of VDD would sit only 2 mV inside the 0.2 V rule at fast.
+     - minor
+     - VPRESET is 2/11 of VDD from rhigh units (0.219 V at tt, 0.197 V at slow, 0.242 V at fast), 0.21 V or more below every lock point.
+     - lock (overshoot_pct) at fast
+   * - A8
+     - Every wake-up now runs 12.8 ms to READY, so the wake bench grows by about 11 ms of simulated time at each corner.
+     - costs CI time
+     - Accepted. The wake bench runs 40.5 ms and judges f0 2 ms after wake-up against its value after READY.
+     - the CI time in the README
