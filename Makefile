@@ -3,14 +3,23 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := build/venv
+
+# post scripts and tests run on the project's own python packages
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := ota cmfb bias vtoi chopper commutator loop_ota hold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlist lock test clean
+.PHONY: all build netlist lock test plots clean
 
 all: lock
 
-build: netlist rtl
+build: netlist rtl $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -20,7 +29,7 @@ lock: build
 
 # unit tests, then the sign-off run on every configuration, then the open items
 test: build
-	python3 -m pytest -q tests
+	python -m pytest -q tests
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -48,6 +57,10 @@ rtl-test: build/rtl/tb_sequencer.vvp
 	vvp -n $< | tee build/rtl/tb_sequencer.log
 	@grep -qx 'failures = 0' build/rtl/tb_sequencer.log
 	@grep -qx 'unknown_outputs = 0' build/rtl/tb_sequencer.log
+
+# VHOLD against time at the three corners, from the records of the last full sign-off run
+plots: $(VENV)/installed
+	python doc/plots/vhold.py
 
 clean:
 	rm -rf build
