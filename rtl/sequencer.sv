@@ -2,8 +2,9 @@
 
 module sequencer #(
     parameter int LOCK_CYCLES    = 64,
-    parameter int ACQUIRE_CYCLES = 48,
-    parameter int PRESET_CYCLES  = 4
+    parameter int ACQUIRE_CYCLES = 56,
+    parameter int PRESET_CYCLES  = 4,
+    parameter int WAKE_CYCLES    = 8
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -18,11 +19,13 @@ module sequencer #(
     output logic ready
 );
 
-    localparam int LONGEST = LOCK_CYCLES > PRESET_CYCLES ? LOCK_CYCLES : PRESET_CYCLES;
+    localparam int WAIT_LONGEST = PRESET_CYCLES > WAKE_CYCLES ? PRESET_CYCLES : WAKE_CYCLES;
+    localparam int LONGEST = LOCK_CYCLES > WAIT_LONGEST ? LOCK_CYCLES : WAIT_LONGEST;
     localparam int COUNT_WIDTH = LONGEST > 1 ? $clog2(LONGEST) : 1;
 
     localparam logic [COUNT_WIDTH-1:0] LOCK_LOAD   = COUNT_WIDTH'(LOCK_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] PRESET_LOAD = COUNT_WIDTH'(PRESET_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] WAKE_LOAD   = COUNT_WIDTH'(WAKE_CYCLES - 1);
 
     // the count runs down, so acquisition holds while the count is at or above this value
     localparam logic [COUNT_WIDTH-1:0] TRACK_FROM  = COUNT_WIDTH'(LOCK_CYCLES - ACQUIRE_CYCLES);
@@ -94,6 +97,7 @@ module sequencer #(
                 if (!pd_sync) begin
                     if (held_valid) begin
                         state_next = WAKING;
+                        count_next = WAKE_LOAD;
                     end else begin
                         state_next = PRESETTING;
                         count_next = PRESET_LOAD;
@@ -104,9 +108,11 @@ module sequencer #(
             WAKING:
                 if (pd_sync) begin
                     state_next = ISOLATING;
-                end else begin
+                end else if (count == '0) begin
                     state_next = ACQUIRING;
                     count_next = LOCK_LOAD;
+                end else begin
+                    count_next = count - 1'b1;
                 end
 
             default:
@@ -116,7 +122,7 @@ module sequencer #(
 
     // registered outputs
     logic powered, powered_next;
-    logic en_loop_next, acquire_next, isolate_next, preset_next, ready_next;
+    logic en_loop_next, acquire_next, copy_next, isolate_next, preset_next, ready_next;
 
     always_comb begin
         powered_next = 1'b0;
@@ -150,13 +156,18 @@ module sequencer #(
             end
             POWERED_DOWN:
                 isolate_next = 1'b1;
+            // the loop integrator biases up behind the isolation while the filters run from VHOLD
             WAKING: begin
                 powered_next = 1'b1;
+                en_loop_next = 1'b1;
                 isolate_next = 1'b1;
             end
             default: ;
         endcase
     end
+
+    // copy enable, a level that the hold cell's one-shot samples while clk is low
+    assign copy_next = en_loop_next & ~isolate_next & ~pd_sync;
 
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
@@ -166,6 +177,7 @@ module sequencer #(
             powered    <= 1'b0;
             en_loop    <= 1'b0;
             acquire    <= 1'b0;
+            copy       <= 1'b0;
             isolate    <= 1'b0;
             preset     <= 1'b0;
             ready      <= 1'b0;
@@ -175,28 +187,20 @@ module sequencer #(
             powered <= powered_next;
             en_loop <= en_loop_next;
             acquire <= acquire_next;
+            copy    <= copy_next;
             isolate <= isolate_next;
             preset  <= preset_next;
             ready   <= ready_next;
-            if (state_next == LOCKED) held_valid <= 1'b1;
+
+            // cleared at every wake-up, so a power-down before the next lock leaves it clear
+            if (state_next == LOCKED)
+                held_valid <= 1'b1;
+            else if (state == POWERED_DOWN && state_next != POWERED_DOWN)
+                held_valid <= 1'b0;
         end
 
     // bias and filters switch together in every sequence, so one register drives both
     assign en_bias   = powered;
     assign en_filter = powered;
-
-    // copy phase, not registered
-    // the latch passes the enable only while clk is high and the and gate is held low, so copy
-    // switches on clock edges alone and no enable change can cut a sample short or add a runt.
-    // pd_sync gates the enable directly to stop the copy one cycle before the outputs react.
-    // the reset term clears copy at once, and it is released only while clk is high.
-    logic copy_enable, copy_gate;
-
-    assign copy_enable = en_loop & ~isolate & ~pd_sync;
-
-    always_latch
-        if (clk) copy_gate <= copy_enable;
-
-    assign copy = copy_gate & ~clk & reset_sync_n;
 
 endmodule

@@ -3,8 +3,9 @@
 module tb_sequencer;
 
     localparam int LOCK_CYCLES    = 64;
-    localparam int ACQUIRE_CYCLES = 48;
+    localparam int ACQUIRE_CYCLES = 56;
     localparam int PRESET_CYCLES  = 4;
+    localparam int WAKE_CYCLES    = 8;
     localparam realtime PERIOD    = 200_000.0;
 
     // analog stand-in
@@ -27,7 +28,8 @@ module tb_sequencer;
     localparam int PRESET     = 4;
     localparam int READY      = 5;
     localparam int ACQUIRE    = 6;
-    localparam int REGISTERED = 7;
+    localparam int COPY       = 7;
+    localparam int REGISTERED = 8;
     localparam int HISTORY    = 8;
 
     logic clk = 1'b0;
@@ -39,7 +41,8 @@ module tb_sequencer;
     sequencer #(
         .LOCK_CYCLES(LOCK_CYCLES),
         .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
-        .PRESET_CYCLES(PRESET_CYCLES)
+        .PRESET_CYCLES(PRESET_CYCLES),
+        .WAKE_CYCLES(WAKE_CYCLES)
     ) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd),
         .en_bias(en_bias), .en_filter(en_filter), .en_loop(en_loop), .acquire(acquire),
@@ -61,8 +64,6 @@ module tb_sequencer;
         #(PERIOD / 2);
         if (clock_running) clk = ~clk;
     end
-
-    always @(posedge clk) cycle++;
 
     // analog stand-in
     real vctrl = 0.0;
@@ -90,30 +91,22 @@ module tb_sequencer;
         vhold = level;
     endtask
 
-    // copy pulses
-    realtime copy_rise_time;
-    int copy_rise_cycle;
-    int copy_pulses = 0;
-    int copy_first_cycle = -1;
-    int copy_last_cycle = -1;
-    bit copied_in [0:1023];
+    // hold one-shot, a copy just after every rising edge at which copy was high
+    // copy still holds its value from before the edge here, because the sequencer's registers
+    // update in the nonblocking region. the cycle count moves in the same process to avoid a race.
+    int copies = 0;
+    int copy_first = -1;
+    int copy_last = -1;
+    bit copied_at [0:1023];
 
-    always @(copy) begin
+    always @(posedge clk) begin
+        cycle++;
         if (copy === 1'b1) begin
-            if (clk !== 1'b0) fail("copy rose while CLK was high");
-            if (isolate !== 1'b0) fail("copy rose while C_int and C_HOLD were isolated");
-            if (en_loop !== 1'b1) fail("copy rose with the loop disabled");
-            copy_rise_time = $realtime;
-            copy_rise_cycle = cycle;
-        end else if (copy === 1'b0) begin
-            if (rst_n === 1'b1 && $realtime - copy_rise_time != PERIOD / 2)
-                fail($sformatf("copy pulse of %0t instead of half a period", $realtime - copy_rise_time));
-            if (rst_n === 1'b1 && clk !== 1'b1) fail("copy fell away from the CLK rising edge");
-            if (isolate === 1'b0) vhold = vctrl;
-            if (copy_first_cycle < 0) copy_first_cycle = copy_rise_cycle;
-            copy_last_cycle = copy_rise_cycle;
-            copied_in[copy_rise_cycle % 1024] = 1'b1;
-            copy_pulses++;
+            vhold = vctrl;
+            if (copy_first < 0) copy_first = cycle;
+            copy_last = cycle;
+            copied_at[cycle % 1024] = 1'b1;
+            copies++;
         end
     end
 
@@ -126,15 +119,14 @@ module tb_sequencer;
     int changes [0:REGISTERED-1];
     int changed_at [0:REGISTERED-1][0:HISTORY-1];
     logic changed_to [0:REGISTERED-1][0:HISTORY-1];
+    int loop_isolated = 0;
 
-    assign sampled = {acquire, ready, preset, isolate, en_loop, en_filter, en_bias};
+    assign sampled = {copy, acquire, ready, preset, isolate, en_loop, en_filter, en_bias};
 
     task automatic count_unknowns();
-        if (reset_applied) begin
+        if (reset_applied)
             for (int i = 0; i < REGISTERED; i++)
                 if ($isunknown(sampled[i])) unknown_outputs++;
-            if ($isunknown(copy)) unknown_outputs++;
-        end
     endtask
 
     task automatic check_states();
@@ -144,12 +136,15 @@ module tb_sequencer;
         if (ready && (!en_loop || isolate || preset)) fail("READY with the loop not running");
         if (acquire && !en_loop) fail("acquisition current with the loop disabled");
         if (acquire && (ready || preset)) fail("acquisition current outside the lock count");
+        if (copy && (!en_loop || isolate || preset)) fail("copy enabled outside the loop run");
         if (ready && (f0_error(vhold) > F0_TOLERANCE || f0_error(vhold) < -F0_TOLERANCE))
             fail($sformatf("READY with f0 off by %.2f %%", f0_error(vhold)));
         if (previous[EN_LOOP] && !en_loop && !previous[ISOLATE])
             fail("loop stopped before C_int was isolated");
         if (previous[ISOLATE] && !isolate && en_loop && !previous[EN_BIAS])
             fail("loop restarted before the filters were biased");
+        if (previous[ISOLATE] && !isolate && en_loop && loop_isolated < WAKE_CYCLES)
+            fail($sformatf("loop connected after %0d cycles behind the isolation", loop_isolated));
     endtask
 
     always @(posedge clk) begin
@@ -157,6 +152,7 @@ module tb_sequencer;
         count_unknowns();
         if (rst_n === 1'b1 && !$isunknown(sampled)) begin
             check_states();
+            loop_isolated = en_loop && en_bias && isolate ? loop_isolated + 1 : 0;
             for (int i = 0; i < REGISTERED; i++)
                 if (sampled[i] !== previous[i]) begin
                     if (changes[i] < HISTORY) begin
@@ -177,10 +173,10 @@ module tb_sequencer;
     // scenario helpers
     task automatic mark();
         for (int i = 0; i < REGISTERED; i++) changes[i] = 0;
-        copy_pulses = 0;
-        copy_first_cycle = -1;
-        copy_last_cycle = -1;
-        for (int i = 0; i < 1024; i++) copied_in[i] = 1'b0;
+        copies = 0;
+        copy_first = -1;
+        copy_last = -1;
+        for (int i = 0; i < 1024; i++) copied_at[i] = 1'b0;
     endtask
 
     // lands in the middle of the high phase of the given cycle
@@ -198,6 +194,7 @@ module tb_sequencer;
             PRESET:    return "preset";
             READY:     return "ready";
             ACQUIRE:   return "acquire";
+            COPY:      return "copy";
             default:   return "?";
         endcase
     endfunction
@@ -224,33 +221,46 @@ module tb_sequencer;
     endtask
 
     task automatic expect_outputs(input string step, input logic [REGISTERED-1:0] value);
-        if (sampled !== value || copy !== 1'b0)
-            fail($sformatf("%s: outputs %b copy %b, expected %b copy 0", step, sampled, copy, value));
+        if (sampled !== value) fail($sformatf("%s: outputs %b, expected %b", step, sampled, value));
     endtask
 
-    task automatic expect_copies(input string step, input int first, input int last);
-        if (copy_first_cycle != first || copy_last_cycle != last || copy_pulses != last - first + 1)
-            fail($sformatf("%s: %0d copy pulses in cycles %0d to %0d, expected %0d to %0d", step,
-                           copy_pulses, copy_first_cycle, copy_last_cycle, first, last));
+    // copies at every edge from first to the present one
+    task automatic expect_copies(input string step, input int first);
+        if (copy_first != first || copy_last != cycle || copies != cycle - first + 1)
+            fail($sformatf("%s: %0d copies at edges %0d to %0d, expected edges %0d to %0d", step,
+                           copies, copy_first, copy_last, first, cycle));
     endtask
 
     task automatic expect_copy_count(input string step, input int first, input int last, input int count);
         int found = 0;
-        for (int i = first; i <= last; i++) if (copied_in[i % 1024]) found++;
+        for (int i = first; i <= last; i++) if (copied_at[i % 1024]) found++;
         if (found != count)
-            fail($sformatf("%s: %0d copy pulses in cycles %0d to %0d, expected %0d", step, found,
-                           first, last, count));
+            fail($sformatf("%s: %0d copies at edges %0d to %0d, expected %0d", step, found, first, last,
+                           count));
     endtask
 
     task automatic expect_no_copy(input string step);
-        if (copy_pulses != 0) fail($sformatf("%s: %0d copy pulses, expected none", step, copy_pulses));
+        if (copies != 0) fail($sformatf("%s: %0d copies, expected none", step, copies));
     endtask
 
     task automatic expect_held(input string step, input real value);
-        if (vhold != value) fail($sformatf("%s: VHOLD moved from %.4f to %.4f V", step, value, vhold));
+        if (vhold != value) fail($sformatf("%s: VHOLD moved from %.6f to %.6f V", step, value, vhold));
     endtask
 
-    // full acquisition whose first step (bias and preset) is at cycle start
+    // lock count whose loop run starts at the given edge
+    task automatic check_lock(input string step, input int loop_start);
+        expect_edge(step, ACQUIRE, 0, 1'b1, loop_start);
+        expect_edge(step, ACQUIRE, 1, 1'b0, loop_start + ACQUIRE_CYCLES);
+        expect_changes(step, ACQUIRE, 2);
+        expect_edge(step, COPY, 0, 1'b1, loop_start);
+        expect_changes(step, COPY, 1);
+        expect_edge(step, READY, 0, 1'b1, loop_start + LOCK_CYCLES);
+        expect_changes(step, READY, 1);
+        expect_copy_count(step, loop_start + 1, loop_start + LOCK_CYCLES, LOCK_CYCLES);
+        expect_copies(step, loop_start + 1);
+    endtask
+
+    // full acquisition whose first step (bias and preset) is at edge start
     task automatic check_acquisition(input string step, input int start);
         run_until(start + PRESET_CYCLES + LOCK_CYCLES + 2);
         expect_power(step, 0, 1'b1, start);
@@ -260,12 +270,7 @@ module tb_sequencer;
         expect_changes(step, PRESET, 2);
         expect_edge(step, EN_LOOP, 0, 1'b1, start + PRESET_CYCLES);
         expect_changes(step, EN_LOOP, 1);
-        expect_edge(step, ACQUIRE, 0, 1'b1, start + PRESET_CYCLES);
-        expect_edge(step, ACQUIRE, 1, 1'b0, start + PRESET_CYCLES + ACQUIRE_CYCLES);
-        expect_changes(step, ACQUIRE, 2);
-        expect_edge(step, READY, 0, 1'b1, start + PRESET_CYCLES + LOCK_CYCLES);
-        expect_changes(step, READY, 1);
-        expect_copies(step, start + PRESET_CYCLES, start + PRESET_CYCLES + LOCK_CYCLES + 1);
+        check_lock(step, start + PRESET_CYCLES);
     endtask
 
     // power-down entry, PD raised in cycle start
@@ -278,30 +283,40 @@ module tb_sequencer;
             expect_edge(step, ACQUIRE, 0, 1'b0, start + 4);
         else if (changes[ACQUIRE] > 0 && changed_at[ACQUIRE][0] <= start + 4)
             fail($sformatf("%s: acquire moved in cycle %0d of the entry", step, changed_at[ACQUIRE][0]));
-        expect_copy_count(step, start + 2, start + 4, 0);
-        if (copy_first_cycle >= 0 && copy_first_cycle <= start + 1)
-            expect_copy_count(step, copy_first_cycle, start + 1, start + 2 - copy_first_cycle);
+        expect_edge(step, COPY, 0, 1'b0, start + 3);
+        expect_copy_count(step, start + 1, start + 3, 3);
+        expect_copy_count(step, start + 4, start + 5 + WAKE_CYCLES, 0);
         if (locked) expect_edge(step, READY, 0, 1'b0, start + 3);
         else expect_changes(step, READY, 0);
     endtask
 
-    // wake-up from a valid hold, PD released at cycle start
+    // wake-up with a valid held value, PD released in cycle start
     task automatic check_wake(input string step, input int start);
-        run_until(start + LOCK_CYCLES + 6);
-        expect_power(step, 0, 1'b1, start + 3);
-        expect_edge(step, ISOLATE, 0, 1'b0, start + 4);
-        expect_edge(step, EN_LOOP, 0, 1'b1, start + 4);
+        int wake = start + 3;
+        int loop_start = wake + WAKE_CYCLES;
+        real held = vhold;
+        real held_int = vctrl;
+
+        run_until(loop_start);
+        expect_held(step, held);
+        if (vctrl != held_int)
+            fail($sformatf("%s: C_int moved from %.6f to %.6f V behind the isolation", step, held_int, vctrl));
+        run_until(loop_start + LOCK_CYCLES + 2);
+        expect_power(step, 0, 1'b1, wake);
+        expect_changes(step, EN_BIAS, 1);
+        expect_edge(step, EN_LOOP, 0, 1'b1, wake);
+        expect_changes(step, EN_LOOP, 1);
+        expect_edge(step, ISOLATE, 0, 1'b0, loop_start);
+        expect_changes(step, ISOLATE, 1);
         expect_changes(step, PRESET, 0);
-        expect_edge(step, ACQUIRE, 0, 1'b1, start + 4);
-        expect_edge(step, ACQUIRE, 1, 1'b0, start + 4 + ACQUIRE_CYCLES);
-        expect_changes(step, ACQUIRE, 2);
-        expect_edge(step, READY, 0, 1'b1, start + 4 + LOCK_CYCLES);
-        expect_copies(step, start + 4, start + LOCK_CYCLES + 5);
+        check_lock(step, loop_start);
     endtask
 
-    int start;
+    int start, loop_start;
+    string step;
     real held;
     real rails [2] = '{RAIL, 0.0};
+    int wait_cycles [2] = '{1, WAKE_CYCLES};
 
     initial begin
         for (int i = 0; i < REGISTERED; i++) changes[i] = 0;
@@ -329,7 +344,7 @@ module tb_sequencer;
         pd = 1'b1;
         run_until(start + 40);
         check_entry("entry", start, 1'b1);
-        expect_outputs("power-down", 7'b0001000);
+        expect_outputs("power-down", 8'b00001000);
         held = vhold;
 
         // wake-up
@@ -350,7 +365,7 @@ module tb_sequencer;
         clock_running = 1'b0;
         held = vhold;
         #(50 * PERIOD);
-        expect_outputs("clock stopped after PD", 7'b0001000);
+        expect_outputs("clock stopped after PD", 8'b00001000);
         expect_held("clock stopped after PD", held);
         clock_running = 1'b1;
         run_until(cycle + 10);
@@ -362,69 +377,85 @@ module tb_sequencer;
 
         // PD pulses that end before the entry does
         for (int length = 1; length <= 2; length++) begin
+            step = $sformatf("%0d-cycle PD", length);
             run_until(cycle + 5);
             mark();
             start = cycle;
+            loop_start = start + 5 + WAKE_CYCLES;
             pd = 1'b1;
             run_until(start + length);
             pd = 1'b0;
-            run_until(start + 6 + LOCK_CYCLES + 2);
-            check_entry($sformatf("%0d-cycle PD", length), start, 1'b1);
-            expect_power($sformatf("%0d-cycle PD", length), 1, 1'b1, start + 5);
-            expect_edge($sformatf("%0d-cycle PD", length), ISOLATE, 1, 1'b0, start + 6);
-            expect_edge($sformatf("%0d-cycle PD", length), EN_LOOP, 1, 1'b1, start + 6);
-            expect_edge($sformatf("%0d-cycle PD", length), ACQUIRE, 0, 1'b1, start + 6);
-            expect_edge($sformatf("%0d-cycle PD", length), ACQUIRE, 1, 1'b0, start + 6 + ACQUIRE_CYCLES);
-            expect_edge($sformatf("%0d-cycle PD", length), READY, 1, 1'b1, start + 6 + LOCK_CYCLES);
-            expect_copy_count($sformatf("%0d-cycle PD", length), start, start + 7 + LOCK_CYCLES,
-                              4 + LOCK_CYCLES);
+            run_until(loop_start + LOCK_CYCLES + 2);
+            check_entry(step, start, 1'b1);
+            expect_power(step, 1, 1'b1, start + 5);
+            expect_edge(step, EN_LOOP, 1, 1'b1, start + 5);
+            expect_edge(step, ISOLATE, 1, 1'b0, loop_start);
+            expect_edge(step, ACQUIRE, 0, 1'b1, loop_start);
+            expect_edge(step, ACQUIRE, 1, 1'b0, loop_start + ACQUIRE_CYCLES);
+            expect_edge(step, COPY, 1, 1'b1, loop_start);
+            expect_edge(step, READY, 1, 1'b1, loop_start + LOCK_CYCLES);
+            expect_copy_count(step, loop_start + 1, loop_start + LOCK_CYCLES, LOCK_CYCLES);
+            expect_copy_count(step, start + 1, cycle, 3 + cycle - loop_start);
         end
 
-        // PD again during the wake-up loop run
-        run_until(cycle + 5);
-        pd = 1'b1;
-        run_until(cycle + 20);
-        mark();
-        start = cycle;
-        pd = 1'b0;
-        run_until(start + 5);
-        pd = 1'b1;
-        run_until(start + 20);
-        expect_power("PD during wake-up", 0, 1'b1, start + 3);
-        expect_power("PD during wake-up", 1, 1'b0, start + 9);
-        expect_edge("PD during wake-up", ISOLATE, 0, 1'b0, start + 4);
-        expect_edge("PD during wake-up", ISOLATE, 1, 1'b1, start + 8);
-        expect_edge("PD during wake-up", EN_LOOP, 0, 1'b1, start + 4);
-        expect_edge("PD during wake-up", EN_LOOP, 1, 1'b0, start + 9);
-        expect_edge("PD during wake-up", ACQUIRE, 0, 1'b1, start + 4);
-        expect_edge("PD during wake-up", ACQUIRE, 1, 1'b0, start + 9);
-        expect_changes("PD during wake-up", READY, 0);
-        expect_copies("PD during wake-up", start + 4, start + 6);
-        mark();
-        start = cycle;
-        pd = 1'b0;
-        check_wake("wake-up after PD during wake-up", start);
+        // PD during the wake wait, at its first and its last cycle, then a preset at the next wake-up
+        foreach (wait_cycles[i]) begin
+            step = $sformatf("PD in cycle %0d of the wake wait", wait_cycles[i]);
+            run_until(cycle + 5);
+            pd = 1'b1;
+            run_until(cycle + 20);
+            mark();
+            start = cycle;
+            pd = 1'b0;
+            run_until(start + wait_cycles[i]);
+            pd = 1'b1;
+            run_until(start + wait_cycles[i] + 20);
+            expect_power(step, 0, 1'b1, start + 3);
+            expect_power(step, 1, 1'b0, start + wait_cycles[i] + 4);
+            expect_edge(step, EN_LOOP, 0, 1'b1, start + 3);
+            expect_edge(step, EN_LOOP, 1, 1'b0, start + wait_cycles[i] + 4);
+            expect_changes(step, ISOLATE, 0);
+            expect_changes(step, ACQUIRE, 0);
+            expect_changes(step, COPY, 0);
+            expect_changes(step, READY, 0);
+            expect_no_copy(step);
+            mark();
+            start = cycle;
+            pd = 1'b0;
+            check_acquisition($sformatf("wake-up after %s", step), start + 3);
+            expect_edge($sformatf("wake-up after %s", step), ISOLATE, 0, 1'b0, start + 3);
+        end
 
-        // PD again during the bias step of a wake-up
+        // PD during the acquisition of a wake-up, then a preset at the next wake-up
         run_until(cycle + 5);
         pd = 1'b1;
         run_until(cycle + 20);
+        step = "PD during wake-up acquisition";
         mark();
         start = cycle;
         pd = 1'b0;
-        run_until(start + 1);
+        loop_start = start + 3 + WAKE_CYCLES;
+        run_until(loop_start + 1);
         pd = 1'b1;
-        run_until(start + 20);
-        expect_power("PD during bias step", 0, 1'b1, start + 3);
-        expect_power("PD during bias step", 1, 1'b0, start + 5);
-        expect_changes("PD during bias step", ISOLATE, 0);
-        expect_changes("PD during bias step", EN_LOOP, 0);
-        expect_changes("PD during bias step", ACQUIRE, 0);
-        expect_no_copy("PD during bias step");
+        run_until(loop_start + 20);
+        expect_power(step, 0, 1'b1, start + 3);
+        expect_power(step, 1, 1'b0, loop_start + 5);
+        expect_edge(step, EN_LOOP, 0, 1'b1, start + 3);
+        expect_edge(step, EN_LOOP, 1, 1'b0, loop_start + 5);
+        expect_edge(step, ISOLATE, 0, 1'b0, loop_start);
+        expect_edge(step, ISOLATE, 1, 1'b1, loop_start + 4);
+        expect_edge(step, ACQUIRE, 0, 1'b1, loop_start);
+        expect_edge(step, ACQUIRE, 1, 1'b0, loop_start + 5);
+        expect_edge(step, COPY, 0, 1'b1, loop_start);
+        expect_edge(step, COPY, 1, 1'b0, loop_start + 4);
+        expect_changes(step, READY, 0);
+        expect_copy_count(step, start + 1, cycle, 4);
+        expect_copy_count(step, loop_start + 1, loop_start + 4, 4);
         mark();
         start = cycle;
         pd = 1'b0;
-        check_wake("wake-up after PD during bias step", start);
+        check_acquisition("wake-up after PD during wake-up acquisition", start + 3);
+        expect_edge("wake-up after PD during wake-up acquisition", ISOLATE, 0, 1'b0, start + 3);
 
         // long power-down that leaves both capacitors at a rail, then the full count from there
         foreach (rails[i]) begin
@@ -447,19 +478,22 @@ module tb_sequencer;
         clock_running = 1'b0;
         held = vhold;
         #(25 * PERIOD);
-        expect_outputs("clock stopped high", 7'b0100111);
+        expect_outputs("clock stopped high", 8'b10100111);
         expect_held("clock stopped high", held);
+        expect_no_copy("clock stopped high");
         clock_running = 1'b1;
         run_until(cycle + 5);
 
-        // reset during the copy phase clears the outputs and the held flag at once
+        // reset while the one-shot samples copy, which clears the outputs and the held flag at once
         @(negedge clk);
         #(PERIOD / 8);
-        if (copy !== 1'b1) fail("no copy pulse to cut");
+        if (copy !== 1'b1) fail("copy low while locked");
+        mark();
         rst_n = 1'b0;
         #1;
         expect_outputs("reset while locked", '0);
         run_until(cycle + 3);
+        expect_no_copy("reset while locked");
         mark();
         start = cycle;
         rst_n = 1'b1;
@@ -493,6 +527,7 @@ module tb_sequencer;
         expect_power("PD during preset", 1, 1'b0, start + 7);
         expect_changes("PD during preset", EN_LOOP, 0);
         expect_changes("PD during preset", ACQUIRE, 0);
+        expect_changes("PD during preset", COPY, 0);
         expect_no_copy("PD during preset");
         mark();
         start = cycle;

@@ -33,25 +33,37 @@ def test_bench_passes_the_design(tmp_path):
 
 
 # each a slip that the bench must catch
+# dropping ~pd_sync from the copy enable has no mutant, because every state that sees pd_sync
+# moves to ISOLATING, whose isolate_next clears copy at the same edge.
 MUTANTS = {
-    "held flag never set": ("if (state_next == LOCKED) held_valid <= 1'b1;",
-                            "if (1'b0) held_valid <= 1'b1;"),
+    "held flag never set": ("held_valid <= 1'b1;", "held_valid <= 1'b0;"),
     "held flag ignored at wake-up": ("if (held_valid) begin", "if (1'b1) begin"),
+    "held flag not cleared at wake-up": (
+        "\n            else if (state == POWERED_DOWN && state_next != POWERED_DOWN)\n                held_valid <= 1'b0;",
+        ""),
     "loop stopped together with the isolation": ("en_loop_next = en_loop;", "en_loop_next = 1'b0;"),
-    "copy not stopped by the synchronised PD": ("assign copy_enable = en_loop & ~isolate & ~pd_sync;",
-                                                "assign copy_enable = en_loop & ~isolate;"),
-    "copy left out of reset": ("assign copy = copy_gate & ~clk & reset_sync_n;",
-                               "assign copy = copy_gate & ~clk;"),
-    "copy on the high phase": ("assign copy = copy_gate & ~clk & reset_sync_n;",
-                               "assign copy = copy_gate & clk & reset_sync_n;"),
+    "copy kept on through the isolation": ("assign copy_next = en_loop_next & ~isolate_next & ~pd_sync;",
+                                           "assign copy_next = en_loop_next & ~pd_sync;"),
+    "copy from the present outputs": ("assign copy_next = en_loop_next & ~isolate_next & ~pd_sync;",
+                                      "assign copy_next = en_loop & ~isolate & ~pd_sync;"),
+    "copy left out of reset": ("            copy       <= 1'b0;\n", ""),
     "lock count one short": ("COUNT_WIDTH'(LOCK_CYCLES - 1)", "COUNT_WIDTH'(LOCK_CYCLES - 2)"),
+    "acquisition count one long": ("COUNT_WIDTH'(LOCK_CYCLES - ACQUIRE_CYCLES)",
+                                   "COUNT_WIDTH'(LOCK_CYCLES - ACQUIRE_CYCLES - 1)"),
     "one synchroniser stage for PD": ("{pd_sync, pd_meta} <= {pd_meta, pd};",
                                       "{pd_sync, pd_meta} <= {pd, pd};"),
-    "wake-up without the bias step": ("state_next = WAKING;",
-                                      "begin state_next = ACQUIRING; count_next = LOCK_LOAD; end"),
+    "wake wait skipped": ("state_next = WAKING;\n                        count_next = WAKE_LOAD;",
+                          "state_next = ACQUIRING;\n                        count_next = LOCK_LOAD;"),
+    "wake wait one cycle short": ("COUNT_WIDTH'(WAKE_CYCLES - 1)", "COUNT_WIDTH'(WAKE_CYCLES - 2)"),
+    "loop off during the wake wait": ("en_loop_next = 1'b1;\n                isolate_next = 1'b1;",
+                                      "isolate_next = 1'b1;"),
+    "isolation released during the wake wait": (
+        "en_loop_next = 1'b1;\n                isolate_next = 1'b1;", "en_loop_next = 1'b1;"),
     "wake-up from the held value with a short count": (
-        "state_next = ACQUIRING;\n                    count_next = LOCK_LOAD;\n                end\n\n            default:",
-        "state_next = ACQUIRING;\n                    count_next = COUNT_WIDTH'(7);\n                end\n\n            default:"),
+        "state_next = ACQUIRING;\n                    count_next = LOCK_LOAD;\n                end else begin\n"
+        "                    count_next = count - 1'b1;\n                end\n\n            default:",
+        "state_next = ACQUIRING;\n                    count_next = COUNT_WIDTH'(7);\n                end else begin\n"
+        "                    count_next = count - 1'b1;\n                end\n\n            default:"),
     "acquisition through the whole lock count": ("acquire_next = ACQUIRE_CYCLES > 0 && count_next >= TRACK_FROM;",
                                                  "acquire_next = 1'b1;"),
     "acquisition dropped before the isolation": ("acquire_next = acquire;", "acquire_next = 1'b0;"),
