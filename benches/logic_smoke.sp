@@ -37,7 +37,7 @@ cckb ckb 0 300f
 .csparam period = {period}
 
 .control
-save clk rst_n pd en_bias ready copy ck ckb
+save clk rst_n pd en_bias ready copy ck ckb xdut.copy_drive
 * the step also caps the time step, so it is kept coarse and the edges are left to breakpoints
 tran 10u 32m
 
@@ -53,6 +53,7 @@ let t_wake = -1
 let t_copy = -1
 let t_copy_edge = -1
 let t_resume = -1
+let t_gate = -1
 let ck_rise = -1
 let ckb_fall = -1
 meas tran t_reset when v(rst_n) = $&half rise = 1
@@ -61,14 +62,15 @@ meas tran t_lock when v(ready) = $&half rise = 1
 meas tran t_pd when v(pd) = $&half fall = 1
 meas tran t_wake_power when v(en_bias) = $&half rise = 2
 meas tran t_wake when v(ready) = $&half rise = 2
-meas tran t_copy when v(copy) = $&half rise = 1
+meas tran t_copy when v(xdut.copy_drive) = $&half rise = 1
 let edge_from = t_copy - period / 2
 meas tran t_copy_edge when v(clk) = $&half rise = 1 from = $&edge_from
-meas tran t_resume when v(copy) = $&half rise = 2
+meas tran t_resume when v(xdut.copy_drive) = $&half rise = 2
+meas tran t_gate when v(copy) = $&half rise = 1
 meas tran ck_rise trig v(ck) val = $&low rise = 20 targ v(ck) val = $&high rise = 20
 meas tran ckb_fall trig v(ckb) val = $&high fall = 20 targ v(ckb) val = $&low fall = 20
 
-if t_reset < 0 or t_power < 0 or t_lock < 0 or t_pd < 0 or t_wake_power < 0 or t_wake < 0 or t_copy < 0 or t_copy_edge < 0 or t_resume < 0 or ck_rise < 0 or ckb_fall < 0
+if t_reset < 0 or t_power < 0 or t_lock < 0 or t_pd < 0 or t_wake_power < 0 or t_wake < 0 or t_copy < 0 or t_copy_edge < 0 or t_resume < 0 or t_gate < 0 or ck_rise < 0 or ckb_fall < 0
   echo "error: a measurement found no edge"
   quit 1
 end
@@ -80,6 +82,7 @@ let ready_wake_ms = (t_wake - t_pd) * 1e3
 let wake_cycles = (t_wake - t_wake_power) / period
 let wake_wait_cycles = (t_resume - t_wake_power) / period
 let copy_delay_ns = (t_copy - t_copy_edge) * 1e9
+let copy_gate_ns = (t_gate - t_copy_edge - period / 2) * 1e9
 let ck_rise_ns = ck_rise * 1e9
 let ckb_fall_ns = ckb_fall * 1e9
 echo "ready_lock_ms = $&ready_lock_ms"
@@ -88,6 +91,7 @@ echo "ready_wake_ms = $&ready_wake_ms"
 echo "wake_cycles = $&wake_cycles"
 echo "wake_wait_cycles = $&wake_wait_cycles"
 echo "copy_delay_ns = $&copy_delay_ns"
+echo "copy_gate_ns = $&copy_gate_ns"
 echo "ck_rise_ns = $&ck_rise_ns"
 echo "ckb_fall_ns = $&ckb_fall_ns"
 rusage time

@@ -15,7 +15,7 @@ rinn t6n inn 10k
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.xtune.vhold) v(ready)
-tran 1u 40.5m 0 1u
+tran 1u 41m 0 1u
 meas tran wake_ready_s when v(ready) = 0.5 rise = 2
 let wake_ready_ms = (wake_ready_s - 24.5m) * 1e3
 print wake_ready_ms

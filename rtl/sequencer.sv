@@ -2,7 +2,7 @@
 
 module sequencer #(
     parameter int LOCK_CYCLES    = 64,
-    parameter int ACQUIRE_CYCLES = 56,
+    parameter int ACQUIRE_CYCLES = 48,
     parameter int PRESET_CYCLES  = 4,
     parameter int WAKE_CYCLES    = 8
 ) (
@@ -166,8 +166,8 @@ module sequencer #(
         endcase
     end
 
-    // copy enable, a level that the hold cell's one-shot samples while clk is low
-    assign copy_next = en_loop_next & ~isolate_next & ~pd_sync;
+    // copy enable; the logic wrapper gates it with the low clock phase
+    assign copy_next = en_loop_next & ~isolate_next;
 
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin

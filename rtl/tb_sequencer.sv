@@ -3,7 +3,7 @@
 module tb_sequencer;
 
     localparam int LOCK_CYCLES    = 64;
-    localparam int ACQUIRE_CYCLES = 56;
+    localparam int ACQUIRE_CYCLES = 48;
     localparam int PRESET_CYCLES  = 4;
     localparam int WAKE_CYCLES    = 8;
     localparam realtime PERIOD    = 200_000.0;
@@ -91,7 +91,7 @@ module tb_sequencer;
         vhold = level;
     endtask
 
-    // hold one-shot, a copy just after every rising edge at which copy was high
+    // copy switch, closed in the low half of every period in which copy is high
     // copy still holds its value from before the edge here, because the sequencer's registers
     // update in the nonblocking region. the cycle count moves in the same process to avoid a race.
     int copies = 0;
@@ -484,7 +484,7 @@ module tb_sequencer;
         clock_running = 1'b1;
         run_until(cycle + 5);
 
-        // reset while the one-shot samples copy, which clears the outputs and the held flag at once
+        // reset in the low half while copy is high, which clears the outputs and the held flag at once
         @(negedge clk);
         #(PERIOD / 8);
         if (copy !== 1'b1) fail("copy low while locked");

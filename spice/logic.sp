@@ -37,7 +37,7 @@ xen_bias_out en_bias en_bias_drive vddd vss sg13g2_buf_1 $ enable of the bias ce
 xen_filter_out en_filter en_filter_drive vddd vss sg13g2_buf_1 $ enables of both filters, a few gate loads
 xen_loop_out en_loop en_loop_drive vddd vss sg13g2_buf_1 $ enable of the loop integrator
 xacquire_out acquire acquire_drive vddd vss sg13g2_buf_1 $ mode switches of the loop integrator, a few small gates
-xcopy_out copy copy_drive vddd vss sg13g2_buf_2 $ hold switch gates, doubled to keep the copy edge short
+xcopy_out copy copy_drive ckb vddd vss sg13g2_and2_2 $ enable gated to the low clock phase, which starts after the enable settles; doubled for the hold switch gates
 xisolate_out isolate isolate_drive vddd vss sg13g2_buf_2 $ isolation switches of both capacitors
 xpreset_out preset preset_drive vddd vss sg13g2_buf_2 $ preset switches of both capacitors
 xready_out ready ready_drive vddd vss sg13g2_buf_1 $ one pin, no speed needed

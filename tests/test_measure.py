@@ -234,10 +234,10 @@ def test_post_script_exits_nonzero_without_data(tmp_path):
 
 
 def wake_record(path, f0_early, f0_final, f0_other=5000.0):
-    time = np.arange(0, 40.501e-3, 1e-6)
+    time = np.arange(0, 41.001e-3, 1e-6)
     vin = np.zeros_like(time)
     vout = np.zeros_like(time)
-    f0 = np.where((time >= 26.5e-3) & (time < 27.5e-3), f0_early, np.where(time >= 39.5e-3, f0_final, f0_other))
+    f0 = np.where((time >= 26.5e-3) & (time < 27.5e-3), f0_early, np.where(time >= 40e-3, f0_final, f0_other))
     for tone, amplitude in ((4000, 0.01), (6000, 0.012)):
         vin += amplitude * np.sin(2 * math.pi * tone * time)
         for value in np.unique(f0):

@@ -33,8 +33,6 @@ def test_bench_passes_the_design(tmp_path):
 
 
 # each a slip that the bench must catch
-# dropping ~pd_sync from the copy enable has no mutant, because every state that sees pd_sync
-# moves to ISOLATING, whose isolate_next clears copy at the same edge.
 MUTANTS = {
     "held flag never set": ("held_valid <= 1'b1;", "held_valid <= 1'b0;"),
     "held flag ignored at wake-up": ("if (held_valid) begin", "if (1'b1) begin"),
@@ -42,10 +40,10 @@ MUTANTS = {
         "\n            else if (state == POWERED_DOWN && state_next != POWERED_DOWN)\n                held_valid <= 1'b0;",
         ""),
     "loop stopped together with the isolation": ("en_loop_next = en_loop;", "en_loop_next = 1'b0;"),
-    "copy kept on through the isolation": ("assign copy_next = en_loop_next & ~isolate_next & ~pd_sync;",
-                                           "assign copy_next = en_loop_next & ~pd_sync;"),
-    "copy from the present outputs": ("assign copy_next = en_loop_next & ~isolate_next & ~pd_sync;",
-                                      "assign copy_next = en_loop & ~isolate & ~pd_sync;"),
+    "copy kept on through the isolation": ("assign copy_next = en_loop_next & ~isolate_next;",
+                                           "assign copy_next = en_loop_next;"),
+    "copy from the present outputs": ("assign copy_next = en_loop_next & ~isolate_next;",
+                                      "assign copy_next = en_loop & ~isolate;"),
     "copy left out of reset": ("            copy       <= 1'b0;\n", ""),
     "lock count one short": ("COUNT_WIDTH'(LOCK_CYCLES - 1)", "COUNT_WIDTH'(LOCK_CYCLES - 2)"),
     "acquisition count one long": ("COUNT_WIDTH'(LOCK_CYCLES - ACQUIRE_CYCLES)",
