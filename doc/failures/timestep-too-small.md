@@ -30,16 +30,30 @@ Each on the lock deck, one thread, to 6 ms or to the end (15.5 ms).
 
 ## Fix
 
-Every simulation runs with `reltol=1e-4 method=trap convabsstep=10 cshunt=1f` (signoff/filter.toml), and every whole-circuit bench limits its step to 1 us. The 1 fF from each node to ground gives the models' internal nodes, which have no capacitance of their own, a place to put the charge of a Newton step; it is below every estimated wire load in the schematics. convabsstep=10 lifts XSPICE's input limiting, which only the sequencer's bridges see.
+Every simulation runs with `reltol=1e-4 method=trap convabsstep=10 cshunt=5f` (signoff/filter.toml), and every whole-circuit bench limits its step to 1 us. The 5 fF from each node to ground keeps a Newton step from running away on the high-impedance nodes around the OTA's degeneration resistor; it is below the estimated wire load of every signal net in the schematics. convabsstep=10 lifts XSPICE's input limiting, which only the sequencer's bridges see.
 
-The short benches were run with and without the change at tt, slow and fast (schematic, `signoff sim` of each bench). Without cshunt and convabsstep the figures are those of the first column; the change moved them as follows.
+With the acquisition mode in the circuit, 1 fF was not enough: one tt, one slow and one fast mismatch sample of 24 stopped at 4.6 ms to 5.8 ms. On those three decks:
+
+| Change | tt, sample 4 | slow, sample 1 | fast, sample 3 |
+|---|---|---|---|
+| cshunt=1f | stops 4.6 ms | stops 4.6 ms | stops 5.8 ms |
+| cshunt=1f, the OTA's rhigh replaced by an ideal resistor (diagnosis only) | runs | | |
+| cshunt=1f, every other rhigh replaced (diagnosis only) | stops 5.6 ms | | |
+| cshunt=2f | runs | stops 5.2 ms | |
+| cshunt=2f, gear | | runs | |
+| cshunt=5f | runs | runs | runs |
+| cshunt=5f, gear | runs | runs | stops 6.2 ms |
+
+The stop follows the OTA's rhigh. While it happens, r3_cmc warns that the voltage from an internal node to its body exceeds vmax, which the kit leaves at its default of 9.9e9 V, so a Newton iterate of that node runs away. No setting tried is proof against it, so a stop in CI remains possible, and the occasional stop is counted with the mismatch row in the open items.
+
+The short benches were run with and without the change at tt, slow and fast (schematic, `signoff sim` of each bench).
 
 | Figure | Without | With cshunt=1f | With cshunt=5f | With cshunt=20f |
 |---|---|---|---|---|
-| ac: VHOLD for 5 kHz, tt / slow / fast | 0.6975 / 0.8501 / 0.4517 V | +0.3 / +0.4 / +0.6 mV | +1.7 / +2.0 / +2.8 mV | +6.8 / +8.1 / not run |
+| ac: VHOLD for 5 kHz, tt / slow / fast | 0.6975 / 0.8501 / 0.4517 V | +0.3 / +0.4 / +0.6 mV | +1.7 / +2.0 / +2.8 mV | +6.8 / +8.1 mV / not run |
 | ac: Q at tt | 0.70412 | 0.70411 | 0.70406 | 0.70389 |
 | ac: noise at tt | 68.72 uVrms | 68.74 uVrms | 68.82 uVrms | 69.10 uVrms |
 | cmfb: least phase margin, tt / slow / fast | 68.8 / 83.4 / 66.7 deg | 69.6 / 83.9 / 67.5 deg | 72.2 / 85.4 / 70.4 deg | 77.2 / 85.2 / 76.0 deg |
 | startup: slowest, tt / slow / fast | 38.8 / 47.5 / 17.5 us | 39.9 / 48.6 / 19.4 us | 42.4 / 51.9 / 24.6 us | 47.3 / no settling / 31.7 us |
 
-cshunt=20f and 5f change the common-mode loops and the bias cell's start-up measurably (at 20f the start-up bench no longer settles at slow), so 1 fF is used. Its largest effect, 0.6 mV of VHOLD at fast, is 0.1% of f0 and is tuned out by the loop in the whole circuit. 
+At 5 fF the short benches move by 0.2% to 0.5% of f0 in the ac bench's tuning point (tuned out by the loop in the whole circuit), by 3.4 to 3.7 degrees of CMFB margin, which flatters the least margin by that much, and by 3.6 us to 7.1 us of start-up. At 20 fF the start-up bench no longer settles at slow, so larger shunts change the circuit. The figures that CI reports are taken with 5 fF, and the CMFB margin and start-up without it are the first column here.
