@@ -181,8 +181,9 @@ def test_missing_file_fails(tmp_path):
         lock_post.figures(str(tmp_path))
 
 
-def test_garbled_file_fails(tmp_path):
-    (tmp_path / "lock.txt").write_text("time vin vout vhold\n0 1 2\nnot numbers\n")
+@pytest.mark.parametrize("text", ["time vin vout vhold\n0 1 2\nnot numbers\n", "", "time vin vout vhold\n"])
+def test_garbled_empty_or_headless_file_fails(tmp_path, text):
+    (tmp_path / "lock.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         lock_post.figures(str(tmp_path))
 
@@ -206,18 +207,6 @@ def test_single_repeated_time_fails(tmp_path):
     write(tmp_path / "record.txt", {"time": np.array([1e-6, 1e-6, 1e-6]), "value": np.zeros(3)})
     with pytest.raises(measure.MeasureError):
         measure.read_columns(str(tmp_path / "record.txt"), ["value"])
-
-
-def test_empty_file_fails(tmp_path):
-    (tmp_path / "lock.txt").write_text("")
-    with pytest.raises(measure.MeasureError):
-        lock_post.figures(str(tmp_path))
-
-
-def test_header_without_rows_fails(tmp_path):
-    (tmp_path / "lock.txt").write_text("time vin vout vhold\n")
-    with pytest.raises(measure.MeasureError):
-        lock_post.figures(str(tmp_path))
 
 
 def test_missing_column_fails(tmp_path):
