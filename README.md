@@ -86,7 +86,7 @@ CPU time of one ngspice run on one thread in the CI run of 93eb08a, read from th
 | hd3 | 15.5 ms | 342 s | 320 s | 341 s |
 | powerdown | 5 ms | | | 72 s |
 
-The 24 mismatch locks took 279 s to 409 s each. The first landing's options (gear with cshunt=200f) took about 17 minutes of CPU for the same lock at tt.
+The 24 mismatch locks took 279 s to 409 s each. The first landing's options (gear with cshunt=200f) took about 17 minutes of CPU for the same lock at tt. The tt lock deck of that CI run, rerun alone with gear in place of trap, gave f0 = 4996.85 Hz against 4997.06 Hz and took 390 s of CPU against 334 s, so trap is kept.
 
 ## Tools and set-up
 
