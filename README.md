@@ -35,7 +35,7 @@ At PD the copy stops, C_int and C_HOLD are isolated while the loop still runs fo
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them); nothing is drawn or extracted yet, and the model is not written yet. They were made by `signoff run signoff/filter.toml` inside .ci/run on a clean clone of commit 93eb08a on 2026-12-22 (8 cores, 1976 s for the whole of .ci/run). The verdict of that run was SIGNOFF OPEN: every miss is on the list in signoff/pending. The commits after it change documents and the open items only.
+Every figure below comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them); nothing is drawn or extracted yet, and the model is not written yet. They were made by `signoff run signoff/filter.toml` inside .ci/run on a clean clone of commit 93eb08a on 2026-12-22 (8 cores, 1976 s for the whole of .ci/run). The verdict of that run was SIGNOFF OPEN: every miss is on the list in signoff/pending. The commits after it change documents, tests of the post scripts and the open items only, and a second CI run on a clean clone of c3bdfec gave the same figures, run for run, in 1930 s, with the same three mismatch runs stopped.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
