@@ -166,7 +166,7 @@ The acquisition mode changed the plan, so a fresh reviewer with only the specifi
    * - A7
      - A preset of 0.25 V from a divider of VDD would sit only 2 mV inside the 0.2 V rule at fast.
      - minor
-     - VPRESET is 2/11 of VDD from rhigh units (0.219 V at tt, 0.197 V at slow, 0.242 V at fast), 0.21 V or more below every lock point.
+     - VPRESET is 2/11 of VDD from rhigh units (0.219 V at tt, 0.197 V at slow, 0.242 V at fast, from a scratch bench of the hold cell outside the project, schematic), 0.21 V or more below every lock point.
      - lock (overshoot_pct) at fast
    * - A8
      - Every wake-up now runs 12.8 ms to READY, so the wake bench grows by about 11 ms of simulated time at each corner.
