@@ -41,7 +41,7 @@ Every figure below comes from the schematic (xschem leaf cells netlisted with ju
 |---|---|---|---|---|---|
 | f0_tt | 4850 Hz to 5150 Hz | 4997.1 Hz | tt | schematic | CI run of 93eb08a |
 | f0 | 4850 Hz to 5150 Hz | 4997.1 Hz, 4972.6 Hz, 5006.3 Hz | tt, slow, fast | schematic | CI run of 93eb08a |
-| f0_mismatch | 4850 Hz to 5150 Hz | 4868.7 Hz to 5084.2 Hz over the 21 samples that ran; 3 of 24 stopped (see below) | tt, slow, fast, 8 samples each | schematic | CI run of 93eb08a |
+| f0_mismatch | 4850 Hz to 5150 Hz | 4868.7 Hz to 5084.2 Hz over the 21 samples that ran; 3 of 24 stopped in ngspice (see below; 4914.4 Hz to 4999.3 Hz on a diagnostic ngspice build outside CI) | tt, slow, fast, 8 samples each | schematic | CI run of 93eb08a; diagnostic reruns in the failure note |
 | f0_stretch (printed only) | 4925 Hz to 5075 Hz | 8 of the 21 samples outside | tt, slow, fast | schematic | CI run of 93eb08a |
 | q | 0.6364 to 0.7778 | 0.7041, 0.6999, 0.7030 | tt, slow, fast | schematic | CI run of 93eb08a |
 | wake | 3% | 0.24%, 0.32%, 0.12% | tt, slow, fast | schematic | CI run of 93eb08a |
@@ -56,7 +56,7 @@ Every figure below comes from the schematic (xschem leaf cells netlisted with ju
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus | CI run of 93eb08a |
 | logic_route, logic_setup, logic_hold | 0, 0 ns, 0 ns | flow script not written yet | | | |
 
-Every run uses a shunt of 5 fF from each node to ground, which keeps ngspice past isolated Newton failures around the OTA's rhigh model (failure note "Whole-circuit transients stop with timestep too small"). It moves the short benches' figures a little: without it the least CMFB margin is 66.7 deg instead of 70.4 deg, the slowest start-up is 47.5 us instead of 51.9 us, and Q and noise agree to within 0.0001 and 0.1 uVrms. Even so, ngspice stopped three mismatch runs with "timestep too small" (tt samples 3 and 5 at 4.0 ms, slow sample 8 at 6.2 ms), so row f0_mismatch is open. Every sample that ran is within the limit.
+Every run uses a shunt of 5 fF from each node to ground, which makes a diverging Newton iteration rarer (failure note "Whole-circuit transients stop with timestep too small": the kit's models have no voltage limiting, and ngspice retries a failed step from the diverged iterate, so one divergence ends the run). It moves the short benches' figures a little: without it the least CMFB margin is 66.7 deg instead of 70.4 deg, the slowest start-up is 47.5 us instead of 51.9 us, and Q and noise agree to within 0.0001 and 0.1 uVrms. Even so, ngspice stopped three mismatch runs with "timestep too small" (tt samples 3 and 5 at 4.0 ms, slow sample 8 at 6.2 ms), so row f0_mismatch is open. Every sample that ran is within the limit. A third round of changes to the options, the benches and the circuit, run outside CI on copies of the lock decks, found none that removes the stop: with the shunt, 4 of 20 and 3 of 51 whole lock runs stopped in two screens of mismatch seeds 1 to 16 (failure note, third round). The cause is in the simulator: ngspice retries a failed step from the diverged iterate, which has turned NaN, instead of from the last accepted solution. A diagnostic ngspice-45 build outside the project that retries from the last accepted solution ran the three stopped decks to the end, with f0 = 4914.4 Hz, 4999.3 Hz and 4967.4 Hz; those are no sign-off figures, and the row stays open with a reason that starts with "tool:".
 
 The ac bench searches VHOLD for f0 = 5 kHz with the main filter, the replica, the bias cell and the V-to-I as in the product, so Q and noise are judged at the operating point that the lock reaches (VHOLD 0.699 V at tt, 0.852 V at slow, 0.455 V at fast). Block figures measured while designing, outside CI, are in the notes under doc/failures.
 

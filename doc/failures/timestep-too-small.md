@@ -2,6 +2,16 @@
 
 The whole-circuit benches (lock, wake, hd3) stopped with "Timestep too small ... cause unrecorded" at a rising clock edge, at 1.4 ms (where the sequencer releases the preset) or at 4.0 ms to 6.2 ms, depending on the corner, the mismatch sample and small changes to the deck. With the options of the first landing (`reltol=1e-4 method=trap`, 5 us step limit) no lock at tt reached READY.
 
+## Cause
+
+Found in the third round below, with a diagnostic build of ngspice-45 from its source (imr/ngspice, tag ngspice-45) that printed every large Newton update; the build was used outside the project only.
+
+1. A Newton iteration diverges at an ordinary step. In fast sample 9 (a screen seed, not a CI sample) the first one came at 1.42299 ms with a step of 0.63 us, while the loop integrator started: its folded-cascode nodes f2 and c2 moved to 1.9 V in the third iteration, fs2 and fh2 to 12 V and tail to -11 V in the sixth, e2 to -1e4 V in the eighth and iref to 6e9 V in the tenth. The kit's PSP and r3_cmc models have no voltage limiting ($limit appears in neither source), so nothing holds such an update back.
+2. ngspice does not stop there: it raises any iteration limit below 100 to 100 (src/maths/ni/niiter.c), so the iterate grows until the models return NaN, in the eleventh iteration here. itl4=4 and itl4=6 changed nothing for that reason.
+3. It then cuts the step by 8 and retries from the last iterate, not from the last accepted solution (src/spicelib/analysis/dctran.c). Every retry starts from NaN and fails at its first iteration, down to the minimum step: "timestep too small", with "cause unrecorded" because a NaN fails the convergence test without naming a node (src/maths/ni/niconv.c).
+
+The same diagnostic build, changed to copy the last accepted solution back before each retry, ran fast sample 9 to its end (READY at 14.2 ms), and the three CI decks that stopped (tt samples 3 and 5, slow sample 8, options as in CI) to theirs, with f0 = 4914.35 Hz, 4999.29 Hz and 4967.41 Hz from the lock bench's post script; the same three decks also ran without cshunt (4910.23 Hz, 4995.40 Hz and 4964.56 Hz; the shunt moves f0 by 0.06% to 0.08% there). So the circuit has a solution through the points where these runs stopped; what stops them is ngspice's retry from a diverged iterate. Those f0 values come from a simulator that is not the project's and are no sign-off figures. Everything that helped before (a smaller step limit, cshunt, convabsstep) lowers the chance that one Newton iteration diverges; nothing available in the installed ngspice removes it. The vmax warnings of r3_cmc and the NaN at the first iteration of the operating point are the same divergence seen from inside the models, and the hypotheses about r3_cmc in the next section are superseded.
+
 ## What was found
 
 The stop is a failed Newton iteration at the first step after the clock source's breakpoint, repeated for every smaller step down to the minimum step, so it is not a matter of the step size. The state at the breakpoint decides it, which is why it moves with any small change.
@@ -57,3 +67,45 @@ The short benches were run with and without the change at tt, slow and fast (sch
 | startup: slowest, tt / slow / fast | 38.8 / 47.5 / 17.5 us | 39.9 / 48.6 / 19.4 us | 42.4 / 51.9 / 24.6 us | 47.3 / no settling / 31.7 us |
 
 At 5 fF the short benches move by 0.2% to 0.5% of f0 in the ac bench's tuning point (tuned out by the loop in the whole circuit), by 3.4 to 3.7 degrees of CMFB margin, which flatters the least margin by that much, and by 3.6 us to 7.1 us of start-up. At 20 fF the start-up bench no longer settles at slow, so larger shunts change the circuit. The figures that CI reports are taken with 5 fF, and the CMFB margin and start-up without it are the first column here.
+
+## Third round: no remedy found that removes the stop
+
+With the options above, CI stopped three of the 24 mismatch locks (tt samples 3 and 5 at 4.0 ms, slow sample 8 at 6.2 ms). Every change below was tried on copies of those signoff run folders, one thread a run, outside CI; figures are from the schematic.
+
+What the stop is: see the section on the cause above. Before the diagnostic build, the evidence was indirect: ngspice prints "cause unrecorded" when the failed iteration named no node, which a NaN in the solution gives (src/maths/ni/niconv.c); with `set ngdebug` the first Newton iteration of the operating point already shows "node vdd is nan", and those messages stop after ten, all used by the operating point. "Trouble with node vdd" in tt sample 5, a node held by 100 nF, points the same way. The step is cut by 8 down to the minimum and every attempt fails, so the failure does not depend on the step. The r3_cmc velocity-saturation quartic was evaluated in Python with forward derivatives over a terminal-to-body voltage of -1.5 V to 1.5 V for the OTA's resistor: value and derivative are smooth (dVsat/dV = -0.290), so the quartic is not the source in normal bias.
+
+Numerical changes decide some decks and not others, and no change decides all of them. Several decks stop at the same instant under several changes: tt sample 3 at 4.0 ms under itl4, reltol, xtrtol, pivrel and the clock-edge and wire-load changes below, and fast sample 9 (seed 9, not a CI sample) at 1.42237 ms under KLU, pivrel and 1 fF probes on nodes away from the loop integrator. Any change to the netlist re-draws the mismatch of the devices after it and so changes which runs stop, not how many.
+
+| Change from the options above | tt, sample 3 | tt, sample 5 | slow, sample 8 |
+|---|---|---|---|
+| none (as in CI) | stops 4.0 ms | stops 4.0 ms ("trouble with node vdd") | stops 6.2 ms |
+| itl4=100 | stops 4.0 ms | stops 4.0 ms | stops 6.2 ms |
+| reltol 1e-3 (the default) | stops 4.0 ms | runs | runs |
+| reltol 1e-3, no cshunt | stops 1.45 ms | stops 1.45 ms | stops 6.2 ms |
+| `set xtrtol=7` (XSPICE otherwise lowers trtol to 1) | stops 4.0 ms | runs | runs |
+| `set xtrtol=7`, no cshunt | runs | runs | stops 4.0 ms |
+| KLU in place of Sparse | runs | stops 4.0 ms | runs |
+| pivrel=0.1 | stops 4.0 ms | runs | runs |
+| supply decoupling 1 nF in place of 100 nF (bench) | runs | runs | stops 5.2 ms |
+| no supply decoupling (bench) | stops 4.0 ms | runs | operating point fails |
+| clock edges of 100 ns or of 5 ns in place of 20 ns (bench) | stops 4.0 ms | | |
+| OTA source-node wire load 13 fF in place of 3 fF | stops 4.0 ms | | |
+| 50 fF more on ck and ckb | runs | | |
+| OTA degeneration drawn as two halves with an open centre tap (same circuit) | runs | runs | runs |
+| OTA with one tail and half the degeneration on each side | runs | runs | runs |
+
+The two OTA changes re-draw the mismatch. The split degeneration was then run on all 27 lock decks: tt sample 1 stopped at 0.6 ms ("trouble with node xdut.xtune.xhold.dv5", the preset divider) and fast sample 6 at 4.6 ms, so it moves the stops. The one-tail OTA (noise 63.1 uVrms against 68.8 uVrms at tt) leaves its tail 50 mV of drain-source voltage at slow (tail node at 1.030 V of 1.08 V) and gives Q = 0.394 there, so it was not kept.
+
+Screens of whole lock runs to 15.5 ms at tt, slow and fast, with mismatch seeds 1 to 16 (seeds 9 to 16 are not CI samples; some screens were cut short once their answer was clear):
+
+| Setting | Ran through | Stopped |
+|---|---|---|
+| options above, no cshunt, `set xtrtol=7` | 4 | 6 (four at fast at 1.42 ms, slow at 4.0 and 4.6 ms) |
+| options above, `set xtrtol=7` | 16 | 4 (fast samples 8, 9, 15, slow sample 10) |
+| the same with a tie on the two circuit nodes that float between two open switches (mgs in the loop integrator while acquiring, mrs at the foot of the hold cell's divider outside the preset) | 48 | 3 (fast samples 2 and 4, slow sample 2, all three CI samples) |
+
+The ties were tried because a 1 fF probe on the loop integrator's mode-switch nodes (gx, mt, mgs) moved fast sample 9 past its stop, while the same probe on nodes elsewhere (the main filter's output, one OTA's sources, the loop's dnode and tail) did not. With the tie on mgs alone and cshunt 5f, the three CI decks and fast samples 8 and 9 and slow sample 10 (these three with `set xtrtol=7`) ran through, but fast sample 15 still stopped at 1.42 ms. With both ties and no cshunt, tt sample 3, fast sample 8 and slow sample 10 stopped (the other four of those seven runs were ended by hand before 15.5 ms). The ties lowered the share of stopped runs in these screens (3 of 51 against 4 of 20) but did not remove it, and they would stop as many CI samples as now, so they are not in the circuit.
+
+Where the stops fall: at fast, about 20 us after the loop integrator is enabled at the end of the preset (1.42 ms), and at rising clock edges while acquire is high (4.0 ms to 6.2 ms). None fell in tracking (after 11 ms), nor in the wake and hd3 runs of CI. At the 1.42 ms stops the loop integrator is starting up: in fast sample 9 its internal nodes rose from near 0 V to about 0.5 V in the last 10 us before the stop, while the bias cell's cascode node fell from 0.65 V to 0.41 V. The loop's mirror gates (an estimated 10 pF or more with the acquisition units) connect to the bias cell's iref line at enable, which would explain the dip; the V-to-I takes its reference from the same line, so the tuning current is likely disturbed while it lasts (not measured). This happens before READY.
+
+So the remedy of the second round stays, and the three stopped CI runs stay listed with the mismatch row, as a fault of the simulator ("tool:"), with the f0 of those three decks from the diagnostic build beside it. `set xtrtol=7` cuts a lock from about 330 s to about 250 s of CPU and gave f0 = 5006.37 Hz at fast against 5006.3 Hz in CI, but it does not lower the stop rate, and it is not in signoff/filter.toml.
