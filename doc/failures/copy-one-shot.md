@@ -5,3 +5,5 @@ A one-shot cell was built to copy VCTRL onto C_HOLD for a few microseconds after
 Cause: the pulse ends when a current-starved ramp of 165 fF crosses the threshold of a minimum-size NMOS, whose drain then rises at a few nA into a few fF. With the 1 us step limit of the whole-circuit benches one step covers the whole crossing, the NAND and the copy switch opening. A scratch block bench with the same cell ran 24 of 24 runs with a 20 ns step limit and 11 of 24 with a 1 us limit.
 
 Not fixed. The copy stays on the whole low half of the clock, so the points of the design review that depend on a short copy (VHOLD ripple while acquiring, and the step when acquire falls) remain open. A regenerative trip at the ramp's threshold, so that the crossing takes nanoseconds and the time-step control resolves it, is the next attempt.
+
+Why one failed step ends the whole run, rather than only shortening the step, was found later: ngspice retries a failed step from the diverged Newton iterate (failure note "Whole-circuit transients stop with timestep too small", section Cause).
