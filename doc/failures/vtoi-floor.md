@@ -5,3 +5,21 @@ The first whole-circuit locks climbed from the preset at about 40 mV per ms and 
 Cause: the V-to-I's floor was 5 nA, which puts the replica near 1.5 kHz with VHOLD at 0 V. There the replica's output at the clock frequency is a tenth of its value at lock, so the detector's mean current was 1 nA to 2 nA into 80 pF.
 
 Fix: the floor stack was shortened from four 2u x 16u units to four 2u x 5u units, which gives 11 nA at tt, 10 nA at slow and 20 nA at fast (the replica near 2.5 kHz at tt, a little lower at slow).
+
+## Floor against need across corners
+
+The floor is still short of the need at slow. Scratch AC decks outside CI (schematic, the project's cells and [spice] options, replica driven differentially through 10 kOhm per side) measured the replica's f0 with VHOLD at 0 V, and the ideal tuning current, fed into a 4u x 16u NMOS diode as the V-to-I's output does, that puts the replica at 2.5 kHz and at 5 kHz.
+
+| condition | replica f0 on the floor | current for 2.5 kHz | current for 5 kHz |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 2538 Hz | 10.3 nA | 37.6 nA |
+| slow (ss, wcs, 1.08 V, 0 C) | 2133 Hz | 12.6 nA | above 60 nA (end of the search) |
+| fast (ff, bcs, 1.32 V, 70 C) | 3944 Hz | 6.6 nA | 23.9 nA |
+| tt, 1.2 V, 0 C | 2443 Hz | 9.6 nA | 36.8 nA |
+| tt, 1.2 V, 70 C | 2878 Hz | | |
+| tt transistors, wcs passives | 2048 Hz | | |
+| tt transistors, bcs passives | 3240 Hz | | |
+
+The floor comes from the bias cell's PTAT current over rppd, so it rises from slow to fast by a factor of two, while the need falls by the same factor, because the OTAs give more Gm per ampere at fast. The passives' corner carries most of the spread (2048 Hz at wcs against 3240 Hz at bcs). No ratio of the present mirror meets both ends: a floor raised by 25% would reach 2.6 kHz at slow and put the replica near 4.9 kHz at fast, where the loop would have almost no range left above the floor.
+
+A floor that follows the need must fall where the OTAs' Gm per ampere rises. A candidate is a current referenced to a gate-source voltage over rhigh, which rises at ss and cold; it is not drawn or simulated yet, so the floor stays open in the project's list of open items.
