@@ -20,6 +20,6 @@ The floor is still short of the need at slow. Scratch AC decks outside CI (schem
 | tt transistors, wcs passives | 2048 Hz | | |
 | tt transistors, bcs passives | 3240 Hz | | |
 
-The floor comes from the bias cell's PTAT current over rppd, so it rises from slow to fast by a factor of two, while the need falls by the same factor, because the OTAs give more Gm per ampere at fast. The passives' corner carries most of the spread (2048 Hz at wcs against 3240 Hz at bcs). No ratio of the present mirror meets both ends: a floor raised by 25% would reach 2.6 kHz at slow and put the replica near 4.9 kHz at fast, where the loop would have almost no range left above the floor.
+The floor comes from the bias cell's PTAT current over rppd, so it rises from slow to fast by a factor of two, while the need falls by about as much. These runs do not separate the smaller capacitors at bcs from the OTAs' Gm per ampere as the cause of the falling need. The passives' corner carries most of the spread of the floor's f0 (2048 Hz at wcs against 3240 Hz at bcs). No ratio of the present mirror meets both ends: the 26% more current that slow needs would make the floor 25 nA at fast, above the 23.9 nA that puts the replica at 5 kHz there, so the loop could not lock at fast.
 
-A floor that follows the need must fall where the OTAs' Gm per ampere rises. A candidate is a current referenced to a gate-source voltage over rhigh, which rises at ss and cold; it is not drawn or simulated yet, so the floor stays open in the project's list of open items.
+A floor that follows the need must fall where the OTAs' Gm per ampere rises. A candidate is a current referenced to a gate-source voltage over rhigh, which is expected to rise at ss and cold; it is not drawn or simulated yet, so the floor stays open in the project's list of open items.
