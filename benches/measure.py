@@ -125,17 +125,34 @@ def settling_time(time, values, start, settled_from, settled_to, band):
     return float(time[inside][last + 1] - start)
 
 
-def falling_edge(time, values):
-    """First time the signal falls through the middle of its range."""
-    middle = (np.max(values) + np.min(values)) / 2
+def edge(time, values, rising):
+    """First time the signal crosses the middle of its range, upward if rising, else downward."""
     if np.max(values) - np.min(values) <= 0:
         raise MeasureError("the signal never moves")
+    middle = (np.max(values) + np.min(values)) / 2
     above = values > middle
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(falls) == 0:
-        raise MeasureError("the signal never falls")
-    index = falls[0]
-    return float(np.interp(middle, [values[index + 1], values[index]], [time[index + 1], time[index]]))
+    crossings = np.nonzero((above[:-1] != above[1:]) & (above[1:] == rising))[0]
+    if len(crossings) == 0:
+        raise MeasureError(f"the signal never {'rises' if rising else 'falls'}")
+    index = crossings[0]
+    fraction = (middle - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def rising_edge(time, values):
+    return edge(time, values, True)
+
+
+def falling_edge(time, values):
+    return edge(time, values, False)
+
+
+def excursion(time, values, reference, start, stop):
+    """Largest distance from reference over [start, stop], on the record's own samples, which a resampling grid could step over."""
+    window(time, values, start, stop)
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return float(np.max(np.abs(np.concatenate([values[inside], ends]) - reference)))
 
 
 def peak_to_peak(time, values, start, stop):

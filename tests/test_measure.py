@@ -167,6 +167,39 @@ def test_falling_edge_of_flat_signal_fails():
         measure.falling_edge(time, np.zeros_like(time))
 
 
+def test_rising_edge_ignores_a_fall():
+    time = np.linspace(0, 1e-3, 1001)
+    values = np.where((time > 0.2e-3) & (time < 0.7e-3), 0.0, 1.2)
+    assert measure.rising_edge(time, values) == pytest.approx(0.7e-3, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edge(time, np.where(time > 0.2e-3, 0.0, 1.2))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_interpolates_between_samples(rising):
+    time = np.linspace(0, 1e-3, 11)
+    values = np.array([0.0, 0.0, 0.0, 0.0, 0.3, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2])
+    find = measure.rising_edge if rising else measure.falling_edge
+    assert find(time, values if rising else 1.2 - values) == pytest.approx(0.4e-3 + 0.1e-3 / 3, abs=1e-12)
+
+
+def test_rising_edge_of_flat_signal_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edge(time, np.full_like(time, 1.2))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_excursion_keeps_a_spike_between_grid_points(sign):
+    time = np.linspace(0, 1e-3, 10001)
+    values = np.full_like(time, 0.1)
+    values[5003] += sign * 0.02
+    values[9500] += 0.5
+    assert measure.excursion(time, values, 0.1, 0.2e-3, 0.9e-3) == pytest.approx(0.02, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, values, 0.1, 0.2e-3, 1.1e-3)
+
+
 def test_lock_figures_swapped_output_fails(tmp_path):
     lock_record(tmp_path / "lock.txt", 5000.0, 0.707)
     data = np.loadtxt(tmp_path / "lock.txt", skiprows=1)
