@@ -2,7 +2,7 @@
 .include spice/nonius.sp
 .include benches/whole_circuit.sp
 
-.param tone_start=14m
+.param tone_start=12m
 
 * no power-down
 vpd pd_source 0 0

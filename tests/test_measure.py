@@ -107,14 +107,32 @@ def test_peak_to_peak_anywhere_in_window():
         assert measure.peak_to_peak(time, values, 0.0, 1e-3) == pytest.approx(3e-3, rel=0.05)
 
 
-def lock_record(path, f0, quality, vhold=None, release=1e-3):
-    time = np.arange(0, 17e-3, 1e-6)
+def piecewise(time, default, segments):
+    """A value for each sample, default outside the (start, stop, value) segments."""
+    values = np.full_like(time, default)
+    for start, stop, value in segments:
+        # half a sample off so that a boundary does not hang on the rounding of the time steps
+        values[(time >= start - 0.5e-6) & (time < stop - 0.5e-6)] = value
+    return values
+
+
+def tones(time, f0, quality=0.707):
+    """The two test tones and a low-pass's response to them, with f0 given for each sample."""
     vin = np.zeros_like(time)
     vout = np.zeros_like(time)
     for tone, amplitude in ((4000, 0.01), (6000, 0.012)):
-        response = lowpass(tone, f0, quality, 0.99)
         vin += amplitude * np.sin(2 * math.pi * tone * time)
-        vout += amplitude * abs(response) * np.sin(2 * math.pi * tone * time + np.angle(response))
+        for value in np.unique(f0):
+            response = lowpass(tone, value, quality, 0.99)
+            inside = f0 == value
+            vout[inside] += amplitude * abs(response) * np.sin(2 * math.pi * tone * time[inside] + np.angle(response))
+    return vin, vout
+
+
+def lock_record(path, f0, quality, vhold=None, release=1e-3, time=None):
+    if time is None:
+        time = np.arange(0, 17e-3, 1e-6)
+    vin, vout = tones(time, np.broadcast_to(f0, time.shape), quality)
     if vhold is None:
         vhold = np.where(time < release, 0.25, step_response(np.maximum(time - release, 0), 0.6, 0.55, 0.25, 2 * math.pi * 400))
     preset = np.where(time < release, 1.2, 0.0)
@@ -125,26 +143,76 @@ def test_lock_figures_known_answer(tmp_path):
     lock_record(tmp_path / "lock.txt", 5080.0, 0.69)
     found = lock_post.figures(str(tmp_path))
     assert found["f0_hz"] == pytest.approx(5080.0, rel=1e-4)
+    assert found["f0_early_hz"] == pytest.approx(5080.0, rel=1e-4)
+    assert found["f0_drift_pct"] == pytest.approx(0.0, abs=1e-3)
     assert found["tone_q"] == pytest.approx(0.69, rel=1e-3)
     assert found["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.6 / 0.8), rel=5e-3)
+    assert found["vhold_ripple_mvpp"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_lock_time_of_exponential_counts_from_preset_release(tmp_path):
+@pytest.mark.parametrize("before, last", [(5100.0, 5000.0), (5000.0, 5100.0)])
+def test_lock_drift_against_the_last_window_either_way(tmp_path, before, last):
+    time = np.arange(0, 17e-3, 1e-6)
+    f0 = piecewise(time, last, [(0, 13.5e-3, 5300.0), (13.5e-3, 14.5e-3, before)])
+    lock_record(tmp_path / "lock.txt", f0, 0.7)
+    found = lock_post.figures(str(tmp_path))
+    assert found["f0_hz"] == pytest.approx(last, rel=1e-4)
+    assert found["f0_early_hz"] == pytest.approx(5300.0, rel=1e-4)
+    assert found["f0_drift_pct"] == pytest.approx(100 * abs(last - before) / last, rel=1e-3)
+
+
+@pytest.mark.parametrize("begin, final", [(0.0, 0.6), (0.3, 0.6), (0.6, 0.3)])
+def test_lock_time_of_exponential_in_an_absolute_band_from_preset_release(tmp_path, begin, final):
     time = np.arange(0, 17e-3, 1e-6)
     release, tau = 2e-3, 0.8e-3
-    vhold = np.where(time < release, 0.0, 0.6 * (1 - np.exp(-np.maximum(time - release, 0) / tau)))
+    vhold = np.where(time < release, begin, final + (begin - final) * np.exp(-np.maximum(time - release, 0) / tau))
     lock_record(tmp_path / "lock.txt", 5000.0, 0.707, vhold, release)
     found = lock_post.figures(str(tmp_path))
-    assert found["lock_ms"] == pytest.approx(1e3 * tau * math.log(100), rel=5e-3)
+    expected = 1e3 * tau * math.log(abs(final - begin) / lock_post.LOCK_BAND_V)
+    assert found["lock_ms"] == pytest.approx(expected, abs=2e-3)
+    assert found["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_unsettled_lock_keeps_f0_and_drops_lock_time(tmp_path):
+def test_lock_settles_to_the_mean_of_the_last_window(tmp_path):
+    time = np.arange(0, 17e-3, 1e-6)
+    release = 1e-3
+    vhold = np.where(time < release, 0.25, step_response(np.maximum(time - release, 0), 0.6, 0.55, 0.25, 2 * math.pi * 400))
+    vhold = vhold + piecewise(time, 0.0, [(14.2e-3, 17e-3, 3e-3)])
+    lock_record(tmp_path / "lock.txt", 5000.0, 0.707, vhold, release)
+    found = lock_post.figures(str(tmp_path))
+    peak = 0.25 + 0.3 * (1 + math.exp(-math.pi * 0.6 / 0.8))
+    assert found["overshoot_pct"] == pytest.approx(100 * (peak - 0.553) / (0.553 - 0.25), rel=5e-3)
+    assert found["lock_ms"] == pytest.approx(13.2, abs=2e-3)
+
+
+def test_lock_ripple_over_the_last_window_only(tmp_path):
+    time = np.arange(0, 17e-3, 1e-6)
+    release = 1e-3
+    vhold = np.where(time < release, 0.0, 0.55 * (1 - np.exp(-np.maximum(time - release, 0) / 0.5e-3)))
+    vhold = vhold + piecewise(time, 0.0, [(13.6e-3, 13.7e-3, 10e-3)])
+    vhold = vhold + np.where(time >= 14.5e-3, 1e-3 * np.sin(2 * math.pi * 2000 * (time - 14.5e-3)), 0.0)
+    lock_record(tmp_path / "lock.txt", 5000.0, 0.707, vhold, release)
+    found = lock_post.figures(str(tmp_path))
+    assert found["vhold_ripple_mvpp"] == pytest.approx(2.0, rel=1e-3)
+    assert found["lock_ms"] == pytest.approx(12.7, abs=2e-3)
+
+
+def test_unsettled_lock_keeps_f0_and_drops_lock_time(tmp_path, capsys):
     time = np.arange(0, 17e-3, 1e-6)
     vhold = np.where(time < 1e-3, 0.0, 0.05 * (time - 1e-3) / 1e-3)
     lock_record(tmp_path / "lock.txt", 4700.0, 0.7, vhold)
     found = lock_post.figures(str(tmp_path))
     assert found["f0_hz"] == pytest.approx(4700.0, rel=1e-4)
     assert "lock_ms" not in found
+    assert "note: no lock time" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("first, last", [(12.6e-3, 17e-3), (0, 15.4e-3)])
+def test_lock_record_without_all_three_windows_fails(tmp_path, first, last):
+    time = np.arange(first, last, 1e-6)
+    lock_record(tmp_path / "lock.txt", 5000.0, 0.707, release=first + 0.1e-3, time=time)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        lock_post.figures(str(tmp_path))
 
 
 def test_falling_edge_known_answer():
