@@ -323,31 +323,50 @@ def test_post_script_exits_nonzero_without_data(tmp_path):
     assert "error:" in done.stdout
 
 
-def wake_record(path, f0_early, f0_final, f0_other=5000.0):
+def wake_record(path, f0_final, segments=(), vhold_step=0.0):
     time = np.arange(0, 41.001e-3, 1e-6)
-    vin = np.zeros_like(time)
-    vout = np.zeros_like(time)
-    f0 = np.where((time >= 26.5e-3) & (time < 27.5e-3), f0_early, np.where(time >= 40e-3, f0_final, f0_other))
-    for tone, amplitude in ((4000, 0.01), (6000, 0.012)):
-        vin += amplitude * np.sin(2 * math.pi * tone * time)
-        for value in np.unique(f0):
-            response = lowpass(tone, value, 0.707, 0.99)
-            inside = f0 == value
-            vout[inside] += amplitude * abs(response) * np.sin(2 * math.pi * tone * time[inside] + np.angle(response))
-    write(path, {"time": time, "vin": vin, "vout": vout, "vhold": np.full_like(time, 0.6)})
+    vin, vout = tones(time, piecewise(time, f0_final, segments))
+    write(path, {"time": time, "vin": vin, "vout": vout, "vhold": np.where(time < 24.5e-3, 0.6, 0.6 + vhold_step)})
 
 
 @pytest.mark.parametrize("early, final", [(4900.0, 5000.0), (5000.0, 4900.0)])
 def test_wake_error_against_final_value_either_way(tmp_path, early, final):
-    wake_record(tmp_path / "wake.txt", early, final)
+    wake_record(tmp_path / "wake.txt", final, [(13e-3, 14.5e-3, 5100.0), (26.5e-3, 27.5e-3, early)], 4e-3)
     found = wake_post.figures(str(tmp_path))
+    assert found["f0_before_hz"] == pytest.approx(5100.0, rel=1e-4)
     assert found["f0_wake_hz"] == pytest.approx(early, rel=1e-4)
     assert found["f0_final_hz"] == pytest.approx(final, rel=1e-4)
     assert found["f0_error_pct"] == pytest.approx(100 * abs(early - final) / final, rel=1e-3)
+    assert found["worst_after_ms"] == pytest.approx(2.0, abs=1e-9)
+    assert found["vhold_step_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("early, late, worst, after", [(4900.0, 5150.0, 3.0, 11.0), (4850.0, 5100.0, 3.0, 2.0)])
+def test_wake_takes_the_worst_window_early_or_late(tmp_path, early, late, worst, after):
+    wake_record(tmp_path / "wake.txt", 5000.0, [(26.5e-3, 27.5e-3, early), (35.5e-3, 36.5e-3, late)], -2e-3)
+    found = wake_post.figures(str(tmp_path))
+    assert found["f0_wake_hz"] == pytest.approx(early, rel=1e-4)
+    assert found["f0_error_pct"] == pytest.approx(worst, rel=1e-3)
+    assert found["worst_after_ms"] == pytest.approx(after, abs=1e-9)
+    assert found["vhold_step_mv"] == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_wake_ignores_the_first_two_milliseconds(tmp_path):
+    wake_record(tmp_path / "wake.txt", 5000.0, [(24.5e-3, 26.5e-3, 4000.0)])
+    found = wake_post.figures(str(tmp_path))
+    assert found["f0_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_wake_counts_the_window_that_overlaps_the_final_one(tmp_path):
+    wake_record(tmp_path / "wake.txt", 5000.0, [(39.5e-3, 40e-3, 5200.0)])
+    found = wake_post.figures(str(tmp_path))
+    assert found["f0_final_hz"] == pytest.approx(5000.0, rel=1e-4)
+    assert found["worst_after_ms"] == pytest.approx(15.0, abs=1e-9)
+    assert 1.0 < found["f0_error_pct"] < 4.0
 
 
 def test_wake_short_record_fails(tmp_path):
-    wake_record(tmp_path / "wake.txt", 5000.0, 5000.0)
+    wake_record(tmp_path / "wake.txt", 5000.0)
     data = np.loadtxt(tmp_path / "wake.txt", skiprows=1)[:30000]
     write(tmp_path / "wake.txt", {"time": data[:, 0], "vin": data[:, 1], "vout": data[:, 2], "vhold": data[:, 3]})
     with pytest.raises(measure.MeasureError):
@@ -355,6 +374,13 @@ def test_wake_short_record_fails(tmp_path):
 
 
 def test_wake_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        wake_post.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("text", ["time vin vout\n0 1 2\n", "time vin vout vhold\n0 1 2 3\n1e-6 1 nan 3\n"])
+def test_wake_missing_column_or_garbled_data_fails(tmp_path, text):
+    (tmp_path / "wake.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         wake_post.figures(str(tmp_path))
 
