@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import hd3_post  # noqa: E402
 import lock_post  # noqa: E402
+import tuning_post  # noqa: E402
 import wake_post  # noqa: E402
 import measure  # noqa: E402
 
@@ -383,6 +384,64 @@ def test_wake_missing_column_or_garbled_data_fails(tmp_path, text):
     (tmp_path / "wake.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         wake_post.figures(str(tmp_path))
+
+
+def tuning_record(path, enable, acquired, scale=1.0, last=5e-3):
+    """100 nA that steps by +4% 0.9 ms after the loop is enabled and by -6% 0.9 ms after acquisition ends.
+
+    Spikes just before each baseline and just after each 1 ms window must not count.
+    """
+    time = np.arange(0, last, 1e-6)
+    itune = np.full_like(time, 100e-9)
+    for edge, step in ((enable, 0.04), (acquired, -0.06)):
+        itune *= piecewise(time, 1.0, [(edge + 0.9e-3, last, 1 + step)])
+        itune *= piecewise(time, 1.0, [(edge - 0.3e-3, edge - 0.25e-3, 1.5), (edge + 1.05e-3, edge + 1.07e-3, 1.1)])
+    en_loop = piecewise(time, 0.0, [(enable, 4.5e-3, 1.2)])
+    acquire = piecewise(time, 0.0, [(0.5e-3, acquired, 1.2)])
+    write(path, {"time": time, "itune": scale * itune, "en_loop": en_loop, "acquire": acquire})
+
+
+@pytest.mark.parametrize("enable, acquired, current", [(1e-3, 3e-3, 100.0), (3e-3, 1e-3, 94.0)])
+def test_tuning_steps_after_each_edge_in_either_order(tmp_path, enable, acquired, current):
+    tuning_record(tmp_path / "tuning.txt", enable, acquired)
+    found = tuning_post.figures(str(tmp_path))
+    assert found["itune_na"] == pytest.approx(current, rel=1e-6)
+    assert found["itune_enable_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert found["itune_acquire_pct"] == pytest.approx(6.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [-1.0, 0.0])
+def test_tuning_baseline_not_positive_fails(tmp_path, scale):
+    tuning_record(tmp_path / "tuning.txt", 1e-3, 3e-3, scale)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        tuning_post.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("enable, acquired", [(0.1e-3, 3e-3), (1e-3, 4.2e-3)])
+def test_tuning_window_outside_record_fails(tmp_path, enable, acquired):
+    tuning_record(tmp_path / "tuning.txt", enable, acquired)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        tuning_post.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("column", ["en_loop", "acquire"])
+def test_tuning_missing_edge_fails(tmp_path, column):
+    tuning_record(tmp_path / "tuning.txt", 1e-3, 3e-3)
+    data = np.loadtxt(tmp_path / "tuning.txt", skiprows=1)
+    columns = {"time": data[:, 0], "itune": data[:, 1], "en_loop": data[:, 2], "acquire": data[:, 3]}
+    # a signal that only falls has no rise, and one that only rises has no fall
+    columns[column] = np.where(data[:, 0] < 2e-3, 1.2, 0.0) if column == "en_loop" else np.where(data[:, 0] < 2e-3, 0.0, 1.2)
+    write(tmp_path / "tuning.txt", columns)
+    with pytest.raises(measure.MeasureError, match="never"):
+        tuning_post.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("text", [None, "time itune en_loop\n0 1 0\n1e-6 1 1\n", "time itune en_loop acquire\n0 1e-7 0 1.2\n1e-6 1e-7 x 0\n"])
+def test_tuning_missing_or_garbled_record_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "tuning.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        tuning_post.figures(str(tmp_path))
 
 
 @pytest.mark.parametrize("third, second", [(0.01, 0.003), (0.003, 0.01)])
