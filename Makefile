@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := ota cmfb bias vtoi chopper commutator loop_ota hold
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlist lock test plots clean
+.PHONY: all build netlist lock test plots wake-rail clean
 
 all: lock
 
@@ -61,6 +61,10 @@ rtl-test: build/rtl/tb_sequencer.vvp
 # VHOLD against time at the three corners, from the records of the last full sign-off run
 plots: $(VENV)/installed
 	python doc/plots/vhold.py
+
+# wake-ups after the held voltages leaked to either rail, at slow and fast; too long for CI, so the README records them
+wake-rail: build
+	signoff sim signoff/records/wake_rail.toml wake_rail --corner slow,fast --at rail=0,1 -j 4 --out build/records/wake_rail
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-xbias en iref vcm vrefp vrefn vdd 0 bias
+xbias en iref vcm vrefp vrefn iloop vdd 0 bias
 vhold vhold 0 {vset}
 xvtoi vhold en iref itune vdd 0 vtoi
 

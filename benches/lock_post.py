@@ -5,7 +5,7 @@ import os
 
 import measure
 
-# lock band on VHOLD, worth 0.3% of f0 at the fast corner
+# lock band on VHOLD, 0.23% of f0 at tt, the steepest corner (0.150% per mV in the ac bench)
 LOCK_BAND_V = 1.5e-3
 
 

@@ -18,14 +18,14 @@ rrst rst_source rst_n 1k
 vpd pd_source 0 pwl(0 0 14.75m 0 {14.75m + 20n} {vddd} 15.75m {vddd} {15.75m + 20n} 0)
 rpd pd_source pd 1k
 
-xdut clk rst_n pd en_bias en_filter en_loop acquire copy isolate preset ready ck ckb vddd 0 logic
+xdut clk rst_n pd en_bias en_filter en_loop sample transfer isolate preset ready ck ckb vddd 0 logic
 
 * loads
 cen_bias en_bias 0 100f
 cen_filter en_filter 0 100f
 cen_loop en_loop 0 100f
-cacquire acquire 0 100f
-ccopy copy 0 100f
+csample sample 0 100f
+ctransfer transfer 0 100f
 cisolate isolate 0 100f
 cpreset preset 0 100f
 cready ready 0 100f
@@ -37,7 +37,7 @@ cckb ckb 0 300f
 .csparam period = {period}
 
 .control
-save clk rst_n pd en_bias ready copy ck ckb xdut.copy_drive
+save clk rst_n pd en_bias ready sample transfer ck ckb xdut.copy_drive
 * the step also caps the time step, so it is kept coarse and the edges are left to breakpoints
 tran 10u 32m
 
@@ -54,6 +54,10 @@ let t_copy = -1
 let t_copy_edge = -1
 let t_resume = -1
 let t_gate = -1
+let t_transfer = -1
+let t_sample_off = -1
+let t_transfer_off = -1
+let t_sample_again = -1
 let ck_rise = -1
 let ckb_fall = -1
 meas tran t_reset when v(rst_n) = $&half rise = 1
@@ -66,11 +70,16 @@ meas tran t_copy when v(xdut.copy_drive) = $&half rise = 1
 let edge_from = t_copy - period / 2
 meas tran t_copy_edge when v(clk) = $&half rise = 1 from = $&edge_from
 meas tran t_resume when v(xdut.copy_drive) = $&half rise = 2
-meas tran t_gate when v(copy) = $&half rise = 1
+meas tran t_gate when v(sample) = $&half rise = 1
+* transfer starts high, joined to c_hold, and falls when copy rises
+meas tran t_transfer when v(transfer) = $&half rise = 1
+meas tran t_sample_off when v(sample) = $&half fall = 1
+meas tran t_transfer_off when v(transfer) = $&half fall = 2
+meas tran t_sample_again when v(sample) = $&half rise = 2
 meas tran ck_rise trig v(ck) val = $&low rise = 20 targ v(ck) val = $&high rise = 20
 meas tran ckb_fall trig v(ckb) val = $&high fall = 20 targ v(ckb) val = $&low fall = 20
 
-if t_reset < 0 or t_power < 0 or t_lock < 0 or t_pd < 0 or t_wake_power < 0 or t_wake < 0 or t_copy < 0 or t_copy_edge < 0 or t_resume < 0 or t_gate < 0 or ck_rise < 0 or ckb_fall < 0
+if t_reset < 0 or t_power < 0 or t_lock < 0 or t_pd < 0 or t_wake_power < 0 or t_wake < 0 or t_copy < 0 or t_copy_edge < 0 or t_resume < 0 or t_gate < 0 or t_transfer < 0 or t_sample_off < 0 or t_transfer_off < 0 or t_sample_again < 0 or ck_rise < 0 or ckb_fall < 0
   echo "error: a measurement found no edge"
   quit 1
 end
@@ -82,7 +91,10 @@ let ready_wake_ms = (t_wake - t_pd) * 1e3
 let wake_cycles = (t_wake - t_wake_power) / period
 let wake_wait_cycles = (t_resume - t_wake_power) / period
 let copy_delay_ns = (t_copy - t_copy_edge) * 1e9
-let copy_gate_ns = (t_gate - t_copy_edge - period / 2) * 1e9
+let sample_gate_ns = (t_gate - t_copy_edge - period / 2) * 1e9
+let transfer_gate_ns = (t_transfer - t_copy_edge - period) * 1e9
+let gap_rise_ns = (t_transfer - t_sample_off) * 1e9
+let gap_fall_ns = (t_sample_again - t_transfer_off) * 1e9
 let ck_rise_ns = ck_rise * 1e9
 let ckb_fall_ns = ckb_fall * 1e9
 echo "ready_lock_ms = $&ready_lock_ms"
@@ -91,7 +103,10 @@ echo "ready_wake_ms = $&ready_wake_ms"
 echo "wake_cycles = $&wake_cycles"
 echo "wake_wait_cycles = $&wake_wait_cycles"
 echo "copy_delay_ns = $&copy_delay_ns"
-echo "copy_gate_ns = $&copy_gate_ns"
+echo "sample_gate_ns = $&sample_gate_ns"
+echo "transfer_gate_ns = $&transfer_gate_ns"
+echo "gap_rise_ns = $&gap_rise_ns"
+echo "gap_fall_ns = $&gap_fall_ns"
 echo "ck_rise_ns = $&ck_rise_ns"
 echo "ckb_fall_ns = $&ckb_fall_ns"
 rusage time

@@ -8,7 +8,7 @@ rsupply supply vdd 100
 venable enable 0 pwl(0 0 {tramp} {vdd*follow} {tramp+ten} {vdd*follow} {tramp+ten+20n} {vdd})
 renable enable en 1k
 
-xbias en iref vcm vrefp vrefn vdd 0 bias
+xbias en iref vcm vrefp vrefn iloop vdd 0 bias
 
 * iref load, sixteen unit gates
 xload1 vdd iref 0 0 sg13_lv_nmos w=4u l=16u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u

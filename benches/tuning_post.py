@@ -1,4 +1,4 @@
-"""The filters' tuning current before the loop starts, and how far it moves when the loop is enabled and when acquisition ends."""
+"""The filters' tuning current before the loop starts, and how far it moves when the loop integrator is enabled."""
 
 import os
 
@@ -21,14 +21,12 @@ def disturbance_pct(time, current, edge, before, after):
 
 
 def figures(folder, before=0.2e-3, after=1e-3):
-    data = measure.read_columns(os.path.join(folder, "tuning.txt"), ["itune", "en_loop", "acquire"])
+    data = measure.read_columns(os.path.join(folder, "tuning.txt"), ["itune", "en_loop"])
     time, current = data["time"], data["itune"]
     enable = measure.rising_edge(time, data["en_loop"])
-    acquired = measure.falling_edge(time, data["acquire"])
     return {
         "itune_na": 1e9 * baseline(time, current, enable, before),
         "itune_enable_pct": disturbance_pct(time, current, enable, before, after),
-        "itune_acquire_pct": disturbance_pct(time, current, acquired, before, after),
     }
 
 

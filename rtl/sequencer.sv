@@ -1,10 +1,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int LOCK_CYCLES    = 64,
-    parameter int ACQUIRE_CYCLES = 48,
-    parameter int PRESET_CYCLES  = 4,
-    parameter int WAKE_CYCLES    = 8
+    parameter int LOCK_CYCLES   = 64,
+    parameter int PRESET_CYCLES = 4,
+    parameter int WAKE_CYCLES   = 8
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -12,8 +11,8 @@ module sequencer #(
     output logic en_bias,
     output logic en_filter,
     output logic en_loop,
-    output logic acquire,
     output logic copy,
+    output logic copy_late,
     output logic isolate,
     output logic preset,
     output logic ready
@@ -26,9 +25,6 @@ module sequencer #(
     localparam logic [COUNT_WIDTH-1:0] LOCK_LOAD   = COUNT_WIDTH'(LOCK_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] PRESET_LOAD = COUNT_WIDTH'(PRESET_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] WAKE_LOAD   = COUNT_WIDTH'(WAKE_CYCLES - 1);
-
-    // the count runs down, so acquisition holds while the count is at or above this value
-    localparam logic [COUNT_WIDTH-1:0] TRACK_FROM  = COUNT_WIDTH'(LOCK_CYCLES - ACQUIRE_CYCLES);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -122,12 +118,11 @@ module sequencer #(
 
     // registered outputs
     logic powered, powered_next;
-    logic en_loop_next, acquire_next, copy_next, isolate_next, preset_next, ready_next;
+    logic en_loop_next, copy_next, isolate_next, preset_next, ready_next;
 
     always_comb begin
         powered_next = 1'b0;
         en_loop_next = 1'b0;
-        acquire_next = 1'b0;
         isolate_next = 1'b0;
         preset_next  = 1'b0;
         ready_next   = 1'b0;
@@ -140,18 +135,16 @@ module sequencer #(
             ACQUIRING: begin
                 powered_next = 1'b1;
                 en_loop_next = 1'b1;
-                acquire_next = ACQUIRE_CYCLES > 0 && count_next >= TRACK_FROM;
             end
             LOCKED: begin
                 powered_next = 1'b1;
                 en_loop_next = 1'b1;
                 ready_next   = 1'b1;
             end
-            // the loop and its mode hold for this cycle, because C_int is cut off before they change
+            // the loop holds for this cycle, because C_int is cut off before it stops
             ISOLATING: begin
                 powered_next = 1'b1;
                 en_loop_next = en_loop;
-                acquire_next = acquire;
                 isolate_next = 1'b1;
             end
             POWERED_DOWN:
@@ -176,7 +169,6 @@ module sequencer #(
             held_valid <= 1'b0;
             powered    <= 1'b0;
             en_loop    <= 1'b0;
-            acquire    <= 1'b0;
             copy       <= 1'b0;
             isolate    <= 1'b0;
             preset     <= 1'b0;
@@ -186,7 +178,6 @@ module sequencer #(
             count   <= count_next;
             powered <= powered_next;
             en_loop <= en_loop_next;
-            acquire <= acquire_next;
             copy    <= copy_next;
             isolate <= isolate_next;
             preset  <= preset_next;
@@ -198,6 +189,12 @@ module sequencer #(
             else if (state == POWERED_DOWN && state_next != POWERED_DOWN)
                 held_valid <= 1'b0;
         end
+
+    // copy as it stood at the last falling edge, for the transfer phase of the hold, so it changes
+    // only while that phase is off and every transfer follows a sample
+    always_ff @(negedge clk or negedge reset_sync_n)
+        if (!reset_sync_n) copy_late <= 1'b0;
+        else               copy_late <= copy;
 
     // bias and filters switch together in every sequence, so one register drives both
     assign en_bias   = powered;

@@ -3,20 +3,18 @@
 module tb_sequencer;
 
     localparam int LOCK_CYCLES    = 64;
-    localparam int ACQUIRE_CYCLES = 48;
     localparam int PRESET_CYCLES  = 4;
     localparam int WAKE_CYCLES    = 8;
     localparam realtime PERIOD    = 200_000.0;
 
     // analog stand-in
-    // C_int moves a fixed fraction of its error each cycle, a larger one while acquiring, and a
-    // capacitor left on a disabled loop drains, so a wrong order in the sequences or a missing
-    // acquisition shows up as an f0 error at READY.
+    // C_int moves a fixed fraction of its error each cycle while the loop runs, and a capacitor left
+    // on a disabled loop drains, so a wrong order in the sequences or a short lock count shows up as
+    // an f0 error at READY.
     localparam real LOCK_POINT     = 0.55;
     localparam real PRESET_LEVEL   = 0.22;
     localparam real RAIL           = 1.2;
-    localparam real SETTLE_ACQUIRE = 0.12;
-    localparam real SETTLE_TRACK   = 0.02;
+    localparam real SETTLE         = 0.12;
     localparam real DRAIN          = 0.02;
     localparam real F0_PER_VOLT    = 100.0;
     localparam real F0_TOLERANCE   = 3.0;
@@ -27,7 +25,7 @@ module tb_sequencer;
     localparam int ISOLATE    = 3;
     localparam int PRESET     = 4;
     localparam int READY      = 5;
-    localparam int ACQUIRE    = 6;
+    localparam int COPY_LATE  = 6;
     localparam int COPY       = 7;
     localparam int REGISTERED = 8;
     localparam int HISTORY    = 8;
@@ -36,17 +34,16 @@ module tb_sequencer;
     logic rst_n = 1'b1;
     logic pd = 1'b0;
     logic clock_running = 1'b1;
-    wire  en_bias, en_filter, en_loop, acquire, copy, isolate, preset, ready;
+    wire  en_bias, en_filter, en_loop, copy, copy_late, isolate, preset, ready;
 
     sequencer #(
         .LOCK_CYCLES(LOCK_CYCLES),
-        .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
         .PRESET_CYCLES(PRESET_CYCLES),
         .WAKE_CYCLES(WAKE_CYCLES)
     ) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd),
-        .en_bias(en_bias), .en_filter(en_filter), .en_loop(en_loop), .acquire(acquire),
-        .copy(copy), .isolate(isolate), .preset(preset), .ready(ready)
+        .en_bias(en_bias), .en_filter(en_filter), .en_loop(en_loop),
+        .copy(copy), .copy_late(copy_late), .isolate(isolate), .preset(preset), .ready(ready)
     );
 
     int failures = 0;
@@ -79,7 +76,7 @@ module tb_sequencer;
             vhold = PRESET_LEVEL;
         end else if (isolate === 1'b0) begin
             if (en_loop === 1'b1 && en_bias === 1'b1)
-                vctrl = vctrl + (acquire === 1'b1 ? SETTLE_ACQUIRE : SETTLE_TRACK) * (LOCK_POINT - vctrl);
+                vctrl = vctrl + SETTLE * (LOCK_POINT - vctrl);
             else
                 vctrl = vctrl > DRAIN ? vctrl - DRAIN : 0.0;
         end
@@ -91,9 +88,8 @@ module tb_sequencer;
         vhold = level;
     endtask
 
-    // copy switch, closed in the low half of every period in which copy is high
-    // copy still holds its value from before the edge here, because the sequencer's registers
-    // update in the nonblocking region. the cycle count moves in the same process to avoid a race.
+    // transfer of the sample taken at the end of the low half, in every period whose low half had
+    // copy high, which copy_late records. the cycle count moves in the same process to avoid a race.
     int copies = 0;
     int copy_first = -1;
     int copy_last = -1;
@@ -101,7 +97,7 @@ module tb_sequencer;
 
     always @(posedge clk) begin
         cycle++;
-        if (copy === 1'b1) begin
+        if (copy_late === 1'b1) begin
             vhold = vctrl;
             if (copy_first < 0) copy_first = cycle;
             copy_last = cycle;
@@ -111,7 +107,7 @@ module tb_sequencer;
     end
 
     // outputs that move while CLK is stopped
-    always @(en_bias or en_filter or en_loop or acquire or isolate or preset or ready or copy)
+    always @(en_bias or en_filter or en_loop or copy_late or isolate or preset or ready or copy)
         if (!clock_running && rst_n === 1'b1) fail("an output moved while CLK was stopped");
 
     // sampling
@@ -121,7 +117,7 @@ module tb_sequencer;
     logic changed_to [0:REGISTERED-1][0:HISTORY-1];
     int loop_isolated = 0;
 
-    assign sampled = {copy, acquire, ready, preset, isolate, en_loop, en_filter, en_bias};
+    assign sampled = {copy, copy_late, ready, preset, isolate, en_loop, en_filter, en_bias};
 
     task automatic count_unknowns();
         if (reset_applied)
@@ -134,8 +130,6 @@ module tb_sequencer;
         if (en_loop && !en_bias) fail("loop enabled without bias");
         if (preset && (en_loop || isolate || !en_bias)) fail("preset outside its step");
         if (ready && (!en_loop || isolate || preset)) fail("READY with the loop not running");
-        if (acquire && !en_loop) fail("acquisition current with the loop disabled");
-        if (acquire && (ready || preset)) fail("acquisition current outside the lock count");
         if (copy && (!en_loop || isolate || preset)) fail("copy enabled outside the loop run");
         if (ready && (f0_error(vhold) > F0_TOLERANCE || f0_error(vhold) < -F0_TOLERANCE))
             fail($sformatf("READY with f0 off by %.2f %%", f0_error(vhold)));
@@ -168,6 +162,7 @@ module tb_sequencer;
     always @(negedge clk) begin
         #(PERIOD / 8);
         count_unknowns();
+        if (rst_n === 1'b1 && copy_late !== copy) fail("copy_late differs from copy in the low half");
     end
 
     // scenario helpers
@@ -193,7 +188,7 @@ module tb_sequencer;
             ISOLATE:   return "isolate";
             PRESET:    return "preset";
             READY:     return "ready";
-            ACQUIRE:   return "acquire";
+            COPY_LATE: return "copy_late";
             COPY:      return "copy";
             default:   return "?";
         endcase
@@ -249,9 +244,8 @@ module tb_sequencer;
 
     // lock count whose loop run starts at the given edge
     task automatic check_lock(input string step, input int loop_start);
-        expect_edge(step, ACQUIRE, 0, 1'b1, loop_start);
-        expect_edge(step, ACQUIRE, 1, 1'b0, loop_start + ACQUIRE_CYCLES);
-        expect_changes(step, ACQUIRE, 2);
+        expect_edge(step, COPY_LATE, 0, 1'b1, loop_start + 1);
+        expect_changes(step, COPY_LATE, 1);
         expect_edge(step, COPY, 0, 1'b1, loop_start);
         expect_changes(step, COPY, 1);
         expect_edge(step, READY, 0, 1'b1, loop_start + LOCK_CYCLES);
@@ -274,16 +268,12 @@ module tb_sequencer;
     endtask
 
     // power-down entry, PD raised in cycle start
-    task automatic check_entry(input string step, input int start, input bit locked,
-                               input bit acquiring = 1'b0);
+    task automatic check_entry(input string step, input int start, input bit locked);
         expect_edge(step, ISOLATE, 0, 1'b1, start + 3);
         expect_power(step, 0, 1'b0, start + 4);
         expect_edge(step, EN_LOOP, 0, 1'b0, start + 4);
-        if (acquiring)
-            expect_edge(step, ACQUIRE, 0, 1'b0, start + 4);
-        else if (changes[ACQUIRE] > 0 && changed_at[ACQUIRE][0] <= start + 4)
-            fail($sformatf("%s: acquire moved in cycle %0d of the entry", step, changed_at[ACQUIRE][0]));
         expect_edge(step, COPY, 0, 1'b0, start + 3);
+        expect_edge(step, COPY_LATE, 0, 1'b0, start + 4);
         expect_copy_count(step, start + 1, start + 3, 3);
         expect_copy_count(step, start + 4, start + 5 + WAKE_CYCLES, 0);
         if (locked) expect_edge(step, READY, 0, 1'b0, start + 3);
@@ -390,8 +380,7 @@ module tb_sequencer;
             expect_power(step, 1, 1'b1, start + 5);
             expect_edge(step, EN_LOOP, 1, 1'b1, start + 5);
             expect_edge(step, ISOLATE, 1, 1'b0, loop_start);
-            expect_edge(step, ACQUIRE, 0, 1'b1, loop_start);
-            expect_edge(step, ACQUIRE, 1, 1'b0, loop_start + ACQUIRE_CYCLES);
+            expect_edge(step, COPY_LATE, 1, 1'b1, loop_start + 1);
             expect_edge(step, COPY, 1, 1'b1, loop_start);
             expect_edge(step, READY, 1, 1'b1, loop_start + LOCK_CYCLES);
             expect_copy_count(step, loop_start + 1, loop_start + LOCK_CYCLES, LOCK_CYCLES);
@@ -415,7 +404,7 @@ module tb_sequencer;
             expect_edge(step, EN_LOOP, 0, 1'b1, start + 3);
             expect_edge(step, EN_LOOP, 1, 1'b0, start + wait_cycles[i] + 4);
             expect_changes(step, ISOLATE, 0);
-            expect_changes(step, ACQUIRE, 0);
+            expect_changes(step, COPY_LATE, 0);
             expect_changes(step, COPY, 0);
             expect_changes(step, READY, 0);
             expect_no_copy(step);
@@ -444,8 +433,8 @@ module tb_sequencer;
         expect_edge(step, EN_LOOP, 1, 1'b0, loop_start + 5);
         expect_edge(step, ISOLATE, 0, 1'b0, loop_start);
         expect_edge(step, ISOLATE, 1, 1'b1, loop_start + 4);
-        expect_edge(step, ACQUIRE, 0, 1'b1, loop_start);
-        expect_edge(step, ACQUIRE, 1, 1'b0, loop_start + 5);
+        expect_edge(step, COPY_LATE, 0, 1'b1, loop_start + 1);
+        expect_edge(step, COPY_LATE, 1, 1'b0, loop_start + 5);
         expect_edge(step, COPY, 0, 1'b1, loop_start);
         expect_edge(step, COPY, 1, 1'b0, loop_start + 4);
         expect_changes(step, READY, 0);
@@ -478,7 +467,7 @@ module tb_sequencer;
         clock_running = 1'b0;
         held = vhold;
         #(25 * PERIOD);
-        expect_outputs("clock stopped high", 8'b10100111);
+        expect_outputs("clock stopped high", 8'b11100111);
         expect_held("clock stopped high", held);
         expect_no_copy("clock stopped high");
         clock_running = 1'b1;
@@ -504,7 +493,7 @@ module tb_sequencer;
         start = cycle;
         pd = 1'b1;
         run_until(start + 20);
-        check_entry("PD during acquisition", start, 1'b0, 1'b1);
+        check_entry("PD during acquisition", start, 1'b0);
         mark();
         start = cycle;
         pd = 1'b0;
@@ -526,7 +515,7 @@ module tb_sequencer;
         expect_edge("PD during preset", ISOLATE, 0, 1'b1, start + 6);
         expect_power("PD during preset", 1, 1'b0, start + 7);
         expect_changes("PD during preset", EN_LOOP, 0);
-        expect_changes("PD during preset", ACQUIRE, 0);
+        expect_changes("PD during preset", COPY_LATE, 0);
         expect_changes("PD during preset", COPY, 0);
         expect_no_copy("PD during preset");
         mark();

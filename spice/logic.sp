@@ -1,6 +1,6 @@
 * sequencer between analog pins, rtl through d_cosim and kit cells at transistor level
 
-.subckt logic clk rst_n pd en_bias en_filter en_loop acquire copy isolate preset ready ck ckb vddd vss
+.subckt logic clk rst_n pd en_bias en_filter en_loop sample transfer isolate preset ready ck ckb vddd vss
 
 * input cells
 xclk_in clk_cell clk vddd vss sg13g2_buf_1 $ smallest buffer, it drives the phase drivers and the bridge only
@@ -20,31 +20,40 @@ abridge_in [clk_cell rst_n_cell pd_cell] [clk_digital rst_n_digital pd_digital] 
 .model logic_to_digital adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 asequencer [clk_digital rst_n_digital pd_digital]
-+ [en_bias_digital en_filter_digital en_loop_digital acquire_digital copy_digital isolate_digital preset_digital
++ [en_bias_digital en_filter_digital en_loop_digital copy_digital copy_late_digital isolate_digital preset_digital
 + ready_digital]
 + logic_sequencer
 .model logic_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 abridge_out
-+ [en_bias_digital en_filter_digital en_loop_digital acquire_digital copy_digital isolate_digital preset_digital
++ [en_bias_digital en_filter_digital en_loop_digital copy_digital copy_late_digital isolate_digital preset_digital
 + ready_digital]
-+ [en_bias_drive en_filter_drive en_loop_drive acquire_drive copy_drive isolate_drive preset_drive ready_drive]
++ [en_bias_drive en_filter_drive en_loop_drive copy_drive copy_late_drive isolate_drive preset_drive ready_drive]
 + logic_to_analog
 .model logic_to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=20n t_fall=20n
+
+* sample and transfer phases of the hold
+* the two nors are cross-coupled, so one phase rises only after the other has fallen. copy changes
+* just after a rising edge and copy_late just after a falling edge, each while its own phase is off.
+* while both are low the transfer switch stays closed, so c_t never floats on its own.
+xclk_inv clkb_cell clk_cell vddd vss sg13g2_inv_1 $ local inverse, keeps the phase generator off the chopper's drivers
+xlow low clk_cell high vddd vss sg13g2_nor2_1 $ no delay cells in the loop: they added about 70% to the cpu time of a lock
+xhigh high clkb_cell low vddd vss sg13g2_nor2_1
+xjoin join copy_drive copy_late_drive vddd vss sg13g2_nor2_1
+xsample_out sample copy_drive low vddd vss sg13g2_and2_1 $ c_int to c_t while clk is low
+xtransfer_out transfer copy_late_drive high join vddd vss sg13g2_a21o_1 $ c_t to c_hold while clk is high, or while copy is off
 
 * output cells
 xen_bias_out en_bias en_bias_drive vddd vss sg13g2_buf_1 $ enable of the bias cell, one gate load
 xen_filter_out en_filter en_filter_drive vddd vss sg13g2_buf_1 $ enables of both filters, a few gate loads
 xen_loop_out en_loop en_loop_drive vddd vss sg13g2_buf_1 $ enable of the loop integrator
-xacquire_out acquire acquire_drive vddd vss sg13g2_buf_1 $ mode switches of the loop integrator, a few small gates
-xcopy_out copy copy_drive ckb vddd vss sg13g2_and2_2 $ enable gated to the low clock phase, which starts after the enable settles; doubled for the hold switch gates
-xisolate_out isolate isolate_drive vddd vss sg13g2_buf_2 $ isolation switches of both capacitors
-xpreset_out preset preset_drive vddd vss sg13g2_buf_2 $ preset switches of both capacitors
+xisolate_out isolate isolate_drive vddd vss sg13g2_buf_2 $ isolation switches of c_int
+xpreset_out preset preset_drive vddd vss sg13g2_buf_2 $ preset switches of the three hold capacitors
 xready_out ready ready_drive vddd vss sg13g2_buf_1 $ one pin, no speed needed
-xwire_copy copy vss cparasitic c=10f $ line to the hold cell
+xwire_sample sample vss cparasitic c=10f $ line to the hold cell
+xwire_transfer transfer vss cparasitic c=10f $ line to the hold cell
 xwire_isolate isolate vss cparasitic c=10f $ line to the hold cell and the loop integrator
 xwire_preset preset vss cparasitic c=10f $ line to the hold cell and the loop integrator
-xwire_acquire acquire vss cparasitic c=10f $ line to the loop integrator
 xwire_enable en_filter vss cparasitic c=20f $ line to the main filter and the replica
 
 .ends logic

@@ -1,8 +1,8 @@
-.subckt tune ck ckb vrefp vrefn rinp rinn routp routn iref itune en_loop acquire en_filter copy isolate preset vdd vss
+.subckt tune ck ckb vrefp vrefn rinp rinn routp routn iref iloop itune en_loop en_filter sample transfer isolate preset vdd vss
 xchopper ck ckb vrefp vrefn rinp rinn vdd vss chopper
 * the replica output enters crossed: its product with the clock has a negative mean while the replica is slow
-xloop routn routp ck ckb iloop iref en_loop acquire vdd vss loop_ota
-xhold iloop vctrl vhold copy isolate preset vdd vss hold
+xloop routn routp ck ckb iout iloop en_loop vdd vss loop_ota
+xhold iout vctrl vhold sample transfer isolate preset vdd vss hold
 xvtoi vhold en_filter iref itune vdd vss vtoi
 
 * wire loads

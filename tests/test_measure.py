@@ -11,6 +11,7 @@ import hd3_post  # noqa: E402
 import lock_post  # noqa: E402
 import tuning_post  # noqa: E402
 import wake_post  # noqa: E402
+import wake_rail_post  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -379,64 +380,109 @@ def test_wake_missing_file_fails(tmp_path):
         wake_post.figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("text", ["time vin vout\n0 1 2\n", "time vin vout vhold\n0 1 2 3\n1e-6 1 nan 3\n"])
-def test_wake_missing_column_or_garbled_data_fails(tmp_path, text):
-    (tmp_path / "wake.txt").write_text(text)
+@pytest.mark.parametrize("script, name, text", [
+    (wake_post, "wake.txt", "time vin vout\n0 1 2\n"),
+    (wake_post, "wake.txt", "time vin vout vhold\n0 1 2 3\n1e-6 1 nan 3\n"),
+    (wake_rail_post, "wake_rail.txt", "time vin vout vhold\n0 1 2 3\n1e-6 1 2 3\n"),
+    (wake_rail_post, "wake_rail.txt", "time vin vout vhold ready\n0 1 2 3 x\n"),
+])
+def test_wake_missing_column_or_garbled_data_fails(tmp_path, script, name, text):
+    (tmp_path / name).write_text(text)
     with pytest.raises(measure.MeasureError):
-        wake_post.figures(str(tmp_path))
+        script.figures(str(tmp_path))
 
 
-def tuning_record(path, enable, acquired, scale=1.0, last=5e-3):
-    """100 nA that steps by +4% 0.9 ms after the loop is enabled and by -6% 0.9 ms after acquisition ends.
+def rail_record(path, ready, segments, ready_before=14.2e-3):
+    """READY high from ready_before to the power-down and again from ready on, with f0 given by segments."""
+    time = np.arange(0, 42.001e-3, 1e-6)
+    vin, vout = tones(time, piecewise(time, 5000.0, segments))
+    flag = piecewise(time, 0.0, [(ready_before, 14.5e-3, 1.2), (ready, 42.1e-3, 1.2)])
+    write(path, {"time": time, "vin": vin, "vout": vout, "vhold": np.where(time < ready, 0.3, 0.7), "ready": flag})
 
-    Spikes just before each baseline and just after each 1 ms window must not count.
+
+@pytest.mark.parametrize("first, second", [(4800.0, 5000.0), (5100.0, 4950.0)])
+def test_rail_wake_windows_after_ready(tmp_path, first, second):
+    ready = 39.3e-3
+    rail_record(tmp_path / "wake_rail.txt", ready, [(ready, ready + 1e-3, first), (ready + 1e-3, ready + 2e-3, second)])
+    found = wake_rail_post.figures(str(tmp_path))
+    assert found["wake_ready_ms"] == pytest.approx(14.8, abs=2e-3)
+    assert found["f0_ready_hz"] == pytest.approx(first, rel=1e-4)
+    assert found["f0_next_hz"] == pytest.approx(second, rel=1e-4)
+    assert found["f0_drift_pct"] == pytest.approx(100 * abs(second - first) / second, rel=1e-3)
+    assert found["vhold_ready_v"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_rail_wake_ignores_ready_before_the_power_down(tmp_path):
+    rail_record(tmp_path / "wake_rail.txt", 38.0e-3, [])
+    assert wake_rail_post.figures(str(tmp_path))["wake_ready_ms"] == pytest.approx(13.5, abs=2e-3)
+
+
+def test_rail_wake_without_ready_fails(tmp_path):
+    rail_record(tmp_path / "wake_rail.txt", 43e-3, [])
+    with pytest.raises(measure.MeasureError):
+        wake_rail_post.figures(str(tmp_path))
+
+
+def test_rail_wake_ready_too_late_for_two_windows_fails(tmp_path):
+    rail_record(tmp_path / "wake_rail.txt", 40.5e-3, [])
+    with pytest.raises(measure.MeasureError):
+        wake_rail_post.figures(str(tmp_path))
+
+
+
+
+def tuning_record(path, enable, step=0.04, scale=1.0, last=3e-3):
+    """100 nA that steps by step (a share) 0.9 ms after the loop is enabled.
+
+    Spikes just before the baseline and just after the 1 ms window must not count.
     """
     time = np.arange(0, last, 1e-6)
     itune = np.full_like(time, 100e-9)
-    for edge, step in ((enable, 0.04), (acquired, -0.06)):
-        itune *= piecewise(time, 1.0, [(edge + 0.9e-3, last, 1 + step)])
-        itune *= piecewise(time, 1.0, [(edge - 0.3e-3, edge - 0.25e-3, 1.5), (edge + 1.05e-3, edge + 1.07e-3, 1.1)])
-    en_loop = piecewise(time, 0.0, [(enable, 4.5e-3, 1.2)])
-    acquire = piecewise(time, 0.0, [(0.5e-3, acquired, 1.2)])
-    write(path, {"time": time, "itune": scale * itune, "en_loop": en_loop, "acquire": acquire})
+    itune *= piecewise(time, 1.0, [(enable + 0.9e-3, last, 1 + step)])
+    itune *= piecewise(time, 1.0, [(enable - 0.3e-3, enable - 0.25e-3, 1.5), (enable + 1.05e-3, enable + 1.07e-3, 1.1)])
+    en_loop = piecewise(time, 0.0, [(enable, last + 1e-3, 1.2)])
+    write(path, {"time": time, "itune": scale * itune, "en_loop": en_loop})
 
 
-@pytest.mark.parametrize("enable, acquired, current", [(1e-3, 3e-3, 100.0), (3e-3, 1e-3, 94.0)])
-def test_tuning_steps_after_each_edge_in_either_order(tmp_path, enable, acquired, current):
-    tuning_record(tmp_path / "tuning.txt", enable, acquired)
+@pytest.mark.parametrize("step", [0.04, -0.06])
+def test_tuning_step_after_the_enable_either_sign(tmp_path, step):
+    tuning_record(tmp_path / "tuning.txt", 1e-3, step)
     found = tuning_post.figures(str(tmp_path))
-    assert found["itune_na"] == pytest.approx(current, rel=1e-6)
-    assert found["itune_enable_pct"] == pytest.approx(4.0, rel=1e-6)
-    assert found["itune_acquire_pct"] == pytest.approx(6.0, rel=1e-6)
+    assert found["itune_na"] == pytest.approx(100.0, rel=1e-6)
+    assert found["itune_enable_pct"] == pytest.approx(100 * abs(step), rel=1e-6)
+
+
+def test_tuning_baseline_before_the_enable_not_after(tmp_path):
+    tuning_record(tmp_path / "tuning.txt", 1e-3, 0.5, last=2.5e-3)
+    found = tuning_post.figures(str(tmp_path))
+    assert found["itune_na"] == pytest.approx(100.0, rel=1e-6)
+    assert found["itune_enable_pct"] == pytest.approx(50.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("scale", [-1.0, 0.0])
 def test_tuning_baseline_not_positive_fails(tmp_path, scale):
-    tuning_record(tmp_path / "tuning.txt", 1e-3, 3e-3, scale)
+    tuning_record(tmp_path / "tuning.txt", 1e-3, scale=scale)
     with pytest.raises(measure.MeasureError, match="not positive"):
         tuning_post.figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("enable, acquired", [(0.1e-3, 3e-3), (1e-3, 4.2e-3)])
-def test_tuning_window_outside_record_fails(tmp_path, enable, acquired):
-    tuning_record(tmp_path / "tuning.txt", enable, acquired)
+@pytest.mark.parametrize("enable, last", [(0.1e-3, 3e-3), (1e-3, 1.8e-3)])
+def test_tuning_window_outside_record_fails(tmp_path, enable, last):
+    tuning_record(tmp_path / "tuning.txt", enable, last=last)
     with pytest.raises(measure.MeasureError, match="outside the record"):
         tuning_post.figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("column", ["en_loop", "acquire"])
-def test_tuning_missing_edge_fails(tmp_path, column):
-    tuning_record(tmp_path / "tuning.txt", 1e-3, 3e-3)
+def test_tuning_missing_edge_fails(tmp_path):
+    tuning_record(tmp_path / "tuning.txt", 1e-3)
     data = np.loadtxt(tmp_path / "tuning.txt", skiprows=1)
-    columns = {"time": data[:, 0], "itune": data[:, 1], "en_loop": data[:, 2], "acquire": data[:, 3]}
-    # a signal that only falls has no rise, and one that only rises has no fall
-    columns[column] = np.where(data[:, 0] < 2e-3, 1.2, 0.0) if column == "en_loop" else np.where(data[:, 0] < 2e-3, 0.0, 1.2)
-    write(tmp_path / "tuning.txt", columns)
+    # an enable that only falls has no rise
+    write(tmp_path / "tuning.txt", {"time": data[:, 0], "itune": data[:, 1], "en_loop": np.where(data[:, 0] < 2e-3, 1.2, 0.0)})
     with pytest.raises(measure.MeasureError, match="never"):
         tuning_post.figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("text", [None, "time itune en_loop\n0 1 0\n1e-6 1 1\n", "time itune en_loop acquire\n0 1e-7 0 1.2\n1e-6 1e-7 x 0\n"])
+@pytest.mark.parametrize("text", [None, "time itune\n0 1 0\n1e-6 1 1\n", "time itune en_loop\n0 1e-7 0\n1e-6 1e-7 x\n"])
 def test_tuning_missing_or_garbled_record_fails(tmp_path, text):
     if text is not None:
         (tmp_path / "tuning.txt").write_text(text)

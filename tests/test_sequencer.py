@@ -46,8 +46,6 @@ MUTANTS = {
                                       "assign copy_next = en_loop & ~isolate;"),
     "copy left out of reset": ("            copy       <= 1'b0;\n", ""),
     "lock count one short": ("COUNT_WIDTH'(LOCK_CYCLES - 1)", "COUNT_WIDTH'(LOCK_CYCLES - 2)"),
-    "acquisition count one long": ("COUNT_WIDTH'(LOCK_CYCLES - ACQUIRE_CYCLES)",
-                                   "COUNT_WIDTH'(LOCK_CYCLES - ACQUIRE_CYCLES - 1)"),
     "one synchroniser stage for PD": ("{pd_sync, pd_meta} <= {pd_meta, pd};",
                                       "{pd_sync, pd_meta} <= {pd, pd};"),
     "wake wait skipped": ("state_next = WAKING;\n                        count_next = WAKE_LOAD;",
@@ -62,9 +60,10 @@ MUTANTS = {
         "                    count_next = count - 1'b1;\n                end\n\n            default:",
         "state_next = ACQUIRING;\n                    count_next = COUNT_WIDTH'(7);\n                end else begin\n"
         "                    count_next = count - 1'b1;\n                end\n\n            default:"),
-    "acquisition through the whole lock count": ("acquire_next = ACQUIRE_CYCLES > 0 && count_next >= TRACK_FROM;",
-                                                 "acquire_next = 1'b1;"),
-    "acquisition dropped before the isolation": ("acquire_next = acquire;", "acquire_next = 1'b0;"),
+    "copy_late on the rising edge": ("always_ff @(negedge clk or negedge reset_sync_n)\n        if (!reset_sync_n) copy_late",
+                                     "always_ff @(posedge clk or negedge reset_sync_n)\n        if (!reset_sync_n) copy_late"),
+    "copy_late a cycle early": ("else               copy_late <= copy;", "else               copy_late <= copy_next;"),
+    "copy_late left out of reset": ("if (!reset_sync_n) copy_late <= 1'b0;", "if (1'b0) copy_late <= 1'b0;"),
 }
 
 

@@ -9,6 +9,7 @@ C {opin.sym} -200 20 0 0 {name=p1 lab=iref}
 C {opin.sym} -200 40 0 0 {name=p2 lab=vcm}
 C {opin.sym} -200 60 0 0 {name=p3 lab=vrefp}
 C {opin.sym} -200 80 0 0 {name=p4 lab=vrefn}
+C {opin.sym} -200 90 0 0 {name=p7 lab=iloop}
 C {iopin.sym} -200 100 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 120 0 0 {name=p6 lab=vss}
 T {enable: in power-down every path from vdd runs through an off pmos, because an off nmos leaks nA at ff and 70 C} -40 -90 0 0 0.3 0.3 {}
@@ -270,3 +271,14 @@ C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=C11 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 0 1950 0 0 {name=l139 lab=vddc}
 C {lab_pin.sym} 0 2010 0 0 {name=l140 lab=vss}
 T {switched rail} -10 2025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=M28 l=16u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 410 0 0 {name=l141 sig_type=std_logic lab=vddc}
+C {lab_pin.sym} 1280 440 0 0 {name=l142 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1320 470 0 0 {name=l143 sig_type=std_logic lab=iloop}
+C {lab_pin.sym} 1320 440 0 0 {name=l144 sig_type=std_logic lab=vddc}
+T {unit leg of its own for the loop integrator} 1345 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1950 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 1920 0 0 {name=l145 sig_type=std_logic lab=iloop}
+C {lab_pin.sym} 1300 1980 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {route to loop_ota} 1325 1940 0 0 0.2 0.2 {}

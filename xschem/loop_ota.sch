@@ -11,7 +11,6 @@ C {ipin.sym} -1400 -1080 0 0 {name=p_ckb lab=ckb}
 C {opin.sym} -1400 -1040 0 0 {name=p_iout lab=iout}
 C {ipin.sym} -1400 -1000 0 0 {name=p_iref lab=iref}
 C {ipin.sym} -1400 -960 0 0 {name=p_en lab=en}
-C {ipin.sym} -1400 -840 0 0 {name=p_acquire lab=acquire}
 C {iopin.sym} -1400 -920 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -1400 -880 0 0 {name=p_vss lab=vss}
 T {enable} -1100 -1300 0 0 0.3 0.3 {}
@@ -426,64 +425,34 @@ C {sg13g2_pr/cap_cpara.sym} 2700 -150 0 0 {name=CW8 model=cparasitic C=2f spicep
 C {lab_pin.sym} 2700 -180 0 0 {name=l231 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 2700 -120 0 0 {name=l232 sig_type=std_logic lab=vss}
 T {to commutator} 2725 -160 0 0 0.2 0.2 {}
-T {acquisition current} 3300 -1700 0 0 0.3 0.3 {}
-T {while acquire is high, five more units join each unit of the tail, the folding sources and the mirror, and
-the pair drain bias grows fivefold, so gm and the largest output current grow about five times together.
-the current groups are switched at their sources, so no switch sits in series with a bias line or a commutated
-node. the mirror units are switched at their gates through a tee instead, because units left on dnode with a
-floating source add about 50 pA of offset at 70 C while tracking.} 3300 -1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -1550 0 0 {name=MAP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -1580 0 0 {name=l233 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3280 -1550 0 0 {name=l234 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 3320 -1520 0 0 {name=l235 sig_type=std_logic lab=acquireb}
-C {lab_pin.sym} 3320 -1550 0 0 {name=l236 sig_type=std_logic lab=vdd}
-T {inverter} 3345 -1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -1400 0 0 {name=MAN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -1430 0 0 {name=l237 sig_type=std_logic lab=acquireb}
-C {lab_pin.sym} 3280 -1400 0 0 {name=l238 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 3320 -1370 0 0 {name=l239 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3320 -1400 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {minimum length leaks least} 3345 -1420 0 0 0.2 0.2 {}
+T {gain units} 3300 -1700 0 0 0.3 0.3 {}
+T {five more units beside each unit of the tail, the folding sources and the mirror, and a fivefold pair
+drain bias, so gm and the largest output current are about five times those of the base units. a lower-gain
+mode for tracking was dropped, because its lock point sat 0.4% of f0 or more above this one at slow and fast} 3300 -1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -1250 0 0 {name=MTA l=16u w=4u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3320 -1280 0 0 {name=l241 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 3280 -1250 0 0 {name=l242 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 3320 -1220 0 0 {name=l243 sig_type=std_logic lab=tx}
+C {lab_pin.sym} 3320 -1220 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 -1250 0 0 {name=l244 sig_type=std_logic lab=vss}
 T {15 tail units, 300 nA} 3345 -1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -1100 0 0 {name=MTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -1130 0 0 {name=l245 sig_type=std_logic lab=tx}
-C {lab_pin.sym} 3280 -1100 0 0 {name=l246 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 3320 -1070 0 0 {name=l247 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3320 -1100 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {source switch, 0.2 mV at 300 nA} 3345 -1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -950 0 0 {name=MKA l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -980 0 0 {name=l249 sig_type=std_logic lab=ka}
+C {lab_pin.sym} 3320 -980 0 0 {name=l249 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3280 -950 0 0 {name=l250 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3320 -920 0 0 {name=l251 sig_type=std_logic lab=vkn}
 C {lab_pin.sym} 3320 -950 0 0 {name=l252 sig_type=std_logic lab=vdd}
 T {unit, 20 nA, keeps the pair drain 0.1 V above the tail} 3345 -970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -800 0 0 {name=MKS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -830 0 0 {name=l253 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3280 -800 0 0 {name=l254 sig_type=std_logic lab=acquireb}
-C {lab_pin.sym} 3320 -770 0 0 {name=l255 sig_type=std_logic lab=ka}
-C {lab_pin.sym} 3320 -800 0 0 {name=l256 sig_type=std_logic lab=vdd}
-T {source switch, 20 nA} 3345 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1550 0 0 {name=MFA1 l=4u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4020 -1580 0 0 {name=l257 sig_type=std_logic lab=fa1}
+C {lab_pin.sym} 4020 -1580 0 0 {name=l257 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 -1550 0 0 {name=l258 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 4020 -1520 0 0 {name=l259 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 4020 -1550 0 0 {name=l260 sig_type=std_logic lab=vdd}
 T {12 units, 240 nA} 4045 -1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1400 0 0 {name=MFH11 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4020 -1430 0 0 {name=l261 sig_type=std_logic lab=fa1}
+C {lab_pin.sym} 4020 -1430 0 0 {name=l261 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 -1400 0 0 {name=l262 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 4020 -1370 0 0 {name=l263 sig_type=std_logic lab=fh1}
 C {lab_pin.sym} 4020 -1400 0 0 {name=l264 sig_type=std_logic lab=vdd}
@@ -495,30 +464,23 @@ C {lab_pin.sym} 3980 -1250 0 0 {name=l266 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 4020 -1220 0 0 {name=l267 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 4020 -1250 0 0 {name=l268 sig_type=std_logic lab=vdd}
 T {stacked pair, 10 nA} 4045 -1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -1100 0 0 {name=MFS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4020 -1130 0 0 {name=l269 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3980 -1100 0 0 {name=l270 sig_type=std_logic lab=acquireb}
-C {lab_pin.sym} 4020 -1070 0 0 {name=l271 sig_type=std_logic lab=fa1}
-C {lab_pin.sym} 4020 -1100 0 0 {name=l272 sig_type=std_logic lab=vdd}
-T {source switch, 1 mV at 250 nA} 4045 -1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -950 0 0 {name=MMA1 l=30u w=0.3u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 4020 -980 0 0 {name=l273 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 3980 -950 0 0 {name=l274 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 3980 -950 0 0 {name=l274 sig_type=std_logic lab=dnode}
 C {lab_pin.sym} 4020 -920 0 0 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 -950 0 0 {name=l276 sig_type=std_logic lab=vss}
 T {five mirror units, same density as in tracking} 4045 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -1550 0 0 {name=MFA2 l=4u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4720 -1580 0 0 {name=l277 sig_type=std_logic lab=fa2}
+C {lab_pin.sym} 4720 -1580 0 0 {name=l277 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4680 -1550 0 0 {name=l278 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 4720 -1520 0 0 {name=l279 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 4720 -1550 0 0 {name=l280 sig_type=std_logic lab=vdd}
 T {12 units, 240 nA} 4745 -1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -1400 0 0 {name=MFH21 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4720 -1430 0 0 {name=l281 sig_type=std_logic lab=fa2}
+C {lab_pin.sym} 4720 -1430 0 0 {name=l281 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4680 -1400 0 0 {name=l282 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 4720 -1370 0 0 {name=l283 sig_type=std_logic lab=fh2}
 C {lab_pin.sym} 4720 -1400 0 0 {name=l284 sig_type=std_logic lab=vdd}
@@ -530,64 +492,17 @@ C {lab_pin.sym} 4680 -1250 0 0 {name=l286 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 4720 -1220 0 0 {name=l287 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 4720 -1250 0 0 {name=l288 sig_type=std_logic lab=vdd}
 T {stacked pair, 10 nA} 4745 -1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -1100 0 0 {name=MFS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4720 -1130 0 0 {name=l289 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4680 -1100 0 0 {name=l290 sig_type=std_logic lab=acquireb}
-C {lab_pin.sym} 4720 -1070 0 0 {name=l291 sig_type=std_logic lab=fa2}
-C {lab_pin.sym} 4720 -1100 0 0 {name=l292 sig_type=std_logic lab=vdd}
-T {source switch, 1 mV at 250 nA} 4745 -1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -950 0 0 {name=MMA2 l=30u w=0.3u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 4720 -980 0 0 {name=l293 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 4680 -950 0 0 {name=l294 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 4680 -950 0 0 {name=l294 sig_type=std_logic lab=dnode}
 C {lab_pin.sym} 4720 -920 0 0 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4720 -950 0 0 {name=l296 sig_type=std_logic lab=vss}
 T {five mirror units, same density as in tracking} 4745 -970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -650 0 0 {name=MMN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -700 0 0 {name=MBD l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -680 0 0 {name=l297 sig_type=std_logic lab=dnode}
-C {lab_pin.sym} 3280 -650 0 0 {name=l298 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 3320 -620 0 0 {name=l299 sig_type=std_logic lab=mt}
-C {lab_pin.sym} 3320 -650 0 0 {name=l300 sig_type=std_logic lab=vss}
-T {tee to the unit gates, minimum length} 3345 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -500 0 0 {name=MMN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3320 -530 0 0 {name=l301 sig_type=std_logic lab=mt}
-C {lab_pin.sym} 3280 -500 0 0 {name=l302 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 3320 -470 0 0 {name=l303 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 3320 -500 0 0 {name=l304 sig_type=std_logic lab=vss}
-T {tee to the unit gates, minimum length} 3345 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -650 0 0 {name=MMU l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4020 -680 0 0 {name=l305 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3980 -650 0 0 {name=l306 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 4020 -620 0 0 {name=l307 sig_type=std_logic lab=mt}
-C {lab_pin.sym} 4020 -650 0 0 {name=l308 sig_type=std_logic lab=vdd}
-T {holds mt at vdd while open, so dnode leaks nothing} 4045 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -650 0 0 {name=MMP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4720 -680 0 0 {name=l309 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 4680 -650 0 0 {name=l310 sig_type=std_logic lab=acquireb}
-C {lab_pin.sym} 4720 -620 0 0 {name=l311 sig_type=std_logic lab=mgs}
-C {lab_pin.sym} 4720 -650 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {stacked pair, holds the unit gates low} 4745 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -500 0 0 {name=MMP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 4720 -530 0 0 {name=l313 sig_type=std_logic lab=mgs}
-C {lab_pin.sym} 4680 -500 0 0 {name=l314 sig_type=std_logic lab=acquireb}
-C {lab_pin.sym} 4720 -470 0 0 {name=l315 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4720 -500 0 0 {name=l316 sig_type=std_logic lab=vss}
-T {stacked pair, holds the unit gates low} 4745 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5500 -1550 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5500 -1580 0 0 {name=l317 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 5500 -1520 0 0 {name=l318 sig_type=std_logic lab=vss}
-T {mode line to the switches} 5525 -1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5500 -1400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5500 -1430 0 0 {name=l319 sig_type=std_logic lab=acquireb}
-C {lab_pin.sym} 5500 -1370 0 0 {name=l320 sig_type=std_logic lab=vss}
-T {inverter to the p switches} 5525 -1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5500 -1250 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5500 -1280 0 0 {name=l321 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 5500 -1220 0 0 {name=l322 sig_type=std_logic lab=vss}
-T {unit gates} 5525 -1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1380 -730 0 0 {name=l323 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -1420 -700 0 0 {name=l324 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -1380 -670 0 0 {name=l325 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 -700 0 0 {name=l326 sig_type=std_logic lab=vss}
+T {ends the bias leg of its own, so enable never loads the shared iref line} -1355 -720 0 0 0.2 0.2 {}
