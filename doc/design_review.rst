@@ -35,12 +35,12 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
    * - R5
      - With a linear V-to-I the f0 sensitivity runs from 0.04% per mV (slow) to 0.42% per mV (fast), so droop costs 1% to 2% at fast and the crossover spans 44 Hz to 375 Hz.
      - costs wake margin and CI time
-     - The V-to-I is exponential (subthreshold), C_int and C_HOLD are 40 pF each with a leakage budget of 10 pA, and LOCK_CYCLES is 64.
+     - The V-to-I is exponential (subthreshold), the hold through power-down is 32 pF (C_T and C_HOLD joined) and C_int is 48 pF, with a leakage budget of 10 pA on each (both were 40 pF before the two-phase hold, row L1), and LOCK_CYCLES is 64.
      - wake at fast; lock (loop_stability and f0) at slow
    * - R6
      - VCTRL carries 34 mVpp of ripple at 10 kHz, which modulates both filters by 2.2% and spoils an overshoot read on VCTRL.
      - costs margin
-     - Both filters take VHOLD, copied from VCTRL by a pulse of a few microseconds after each rising CLK edge. Overshoot is read on VHOLD, and reset presets both capacitors to VPRESET (2/11 of VDD), at least 0.2 V below every lock point.
+     - Both filters take VHOLD, which moves once a clock period through a transfer capacitor (row L1). Overshoot is read on VHOLD, and reset presets the hold capacitors to VPRESET (2/11 of VDD), at least 0.2 V below every lock point.
      - lock prints overshoot_pct (loop_stability) and the VHOLD ripple in mVpp
    * - R7
      - At slow the tails carry twice the typical current, so an OTA with 40 dB of gain at typical has 34 dB to 36 dB there, and Q falls to 0.64.
@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
    * - R13
      - Found in the first landing's lock runs: from a preset at VSS the loop integrator slewed VHOLD at 35 mV/ms at tt and 18 mV/ms at slow, because the replica's output at the clock frequency is small far from lock. READY rose with f0 25% low at tt and 53% low at slow.
      - blocks f0
-     - The preset now connects C_int and C_HOLD to 2/11 of VDD (0.22 V at tt), 0.2 V or more below every lock point, and the sequencer raises acquire for the first ACQUIRE_CYCLES of the count, which gives the loop integrator about five times its tracking transconductance and output current.
-     - lock prints lock_ms (VHOLD within 1% of its final value, from the end of the preset) at every corner; f0 and f0_mismatch
+     - The preset now connects the hold capacitors to 2/11 of VDD (0.22 V at tt), 0.2 V or more below every lock point, and the loop integrator has about five times its first transconductance and output current. That was an acquisition mode for the first 48 cycles until the tracking mode was dropped (row H1).
+     - lock prints lock_ms (VHOLD within 1.5 mV of its final value, from the end of the preset) at every corner; f0 and f0_mismatch
 
 
 Second review of the plan
@@ -96,8 +96,8 @@ A second reading of the plan and the specification, without simulation, raised f
    * - S1
      - After a power-down of seconds, C_int and C_HOLD drift to a rail at the budgeted 10 pA, but the held-valid flag still records a finished lock, so READY rose 8 cycles after wake-up on a filter tens of percent out of tune.
      - blocks READY
-     - Every wake-up runs the full LOCK_CYCLES count, with the acquisition current for the first ACQUIRE_CYCLES, before READY. The flag only decides whether the preset runs first, and it is cleared at every wake-up and set again at READY.
-     - sequencer testbench, wake-up after a long power-down with both capacitors at a rail; a whole-circuit wake-up from each rail is not built yet and is listed in the open items
+     - Every wake-up runs the full LOCK_CYCLES count before READY. The flag only decides whether the preset runs first, and it is cleared at every wake-up and set again at READY.
+     - sequencer testbench, wake-up after a long power-down with both capacitors at a rail; whole-circuit wake-ups from each rail at slow and fast (`make wake-rail`, recorded in the README)
    * - S2
      - With CLK required only until READY, a stopped clock freezes the chopper and commutator, VCTRL runs to a rail, and a later power-down stores it as a valid lock.
      - minor (no row)
@@ -106,13 +106,13 @@ A second reading of the plan and the specification, without simulation, raised f
    * - S3
      - Mismatch in a mirror after the commutator is a DC error that the loop balances with a phase error, 2% of f0 for 1% of mismatch.
      - blocks f0_mismatch
-     - loop_ota commutates its mirror devices together with the pair's currents, and the acquisition units sit on the commutated gates, so the mirror's mismatch has no mean. The boosters of its regulated cascodes are not commutated and leave 83 pA (one sigma) at fast, 0.39% of f0, which is still open.
+     - loop_ota commutates its mirror devices together with the pair's currents, and its gain units sit on the commutated gates, so the mirror's mismatch has no mean. The boosters of its regulated cascodes are not commutated and leave 83 pA (one sigma) at fast, 0.39% of f0 at the tracking transconductance of the time; the loop now runs at about five times that transconductance (row H1), which scales the share to about 0.08%, an estimate not yet rerun. It is still open.
      - f0_mismatch, 8 samples at each corner
    * - S4
      - A copy that lasts the whole low half of the clock puts VCTRL's 10 kHz ripple on both filters and lets the ripple's shape decide the held value.
      - costs f0 margin
-     - Still open. A one-shot that copies for a few microseconds after each rising CLK edge was built and worked as a block, but the whole-circuit transients stop at the end of its pulse (failure note "Copy one-shot stops the whole-circuit transient"). The copy still lasts the low half of the clock, and the open items list it.
-     - lock prints vhold_ripple_mvpp and lock_ms at every corner
+     - Fixed by the two-phase transfer of row L1. A one-shot copy was tried first and stopped the whole-circuit transients (failure note "Copy one-shot stops the whole-circuit transient").
+     - lock prints vhold_ripple_mvpp, f0_drift_pct and lock_ms at every corner and in every mismatch sample
    * - S5
      - The loop pair's offset has no mean only at 50% duty cycle. With 10 mV of offset, 49% duty moves f0 by 1.2% and 45% by about 6%, and no tolerance is given to the user.
      - costs f0 margin
@@ -136,12 +136,12 @@ The acquisition mode changed the plan, so a fresh reviewer with only the specifi
    * - A1
      - With the half-period copy, VHOLD carries 62 mVpp of ripple at fast while acquiring, the held value settles 18 mV low, and when acquire falls the loop is left 0.74% off at READY with only 16 tracking cycles to recover.
      - costs f0 margin
-     - Partly handled. The acquisition keeps 48 of the 64 cycles, so 16 tracking cycles remain before READY. The short copy that would remove the step is still open (S4).
+     - Fixed by the two-phase transfer (row L1) and the removal of the tracking mode (row H1), so nothing changes in the loop between the preset and READY.
      - lock (f0 and lock_ms) at every corner
    * - A2
      - The same ripple puts VHOLD's peak 21.8% of the step above its final value at fast, over the 20% limit of loop_stability.
      - blocks loop_stability
-     - Still open with the short copy (S4). The lock bench reads the overshoot from the end of the preset, so the step is about 0.2 V at fast, and measures it there.
+     - Fixed by the two-phase transfer (row L1). The lock bench reads the overshoot from the end of the preset, so the step is about 0.2 V at fast.
      - lock (overshoot_pct) at every corner
    * - A3
      - At a wake-up the detector sees the replica and bias starting and integrates that error at the acquisition current, 4.8% of f0 at tt 2 ms later for a start-up time constant of 0.5 ms.
@@ -151,12 +151,12 @@ The acquisition mode changed the plan, so a fresh reviewer with only the specifi
    * - A4
      - After a long power-down with both capacitors at VSS the slow corner acquires from 0 V and READY rises 1.0% low, or 3.8% low with 30% less detector gain. A PD during acquisition leaves a low value marked as held.
      - costs f0 margin
-     - The flag is cleared at every wake-up and set only at READY. A comparison of VHOLD with VPRESET at wake-up, which would preset a capacitor that leaked low, is not built yet and is listed in the open items.
-     - sequencer testbench; whole-circuit wake-up from a rail not built yet
+     - The flag is cleared at every wake-up and set only at READY. The loop keeps its full gain through the whole count (row H1), and the whole-circuit wake-ups from either rail reach READY locked at slow and fast, so no comparison of VHOLD with VPRESET was added.
+     - sequencer testbench; `make wake-rail`, recorded in the README
    * - A5
      - The slow corner reaches 1% of its final value only at cycle 35 of 48 acquisition cycles, and misses with 30% less detector gain.
      - costs margin
-     - ACQUIRE_CYCLES stays 48, because with the copy on the low half of the clock a longer acquisition leaves less time to recover from the step of A1. The slow corner's lock time is measured in every CI run.
+     - Superseded: the loop keeps its full gain for the whole count (row H1), and the slow corner's lock time is measured in every CI run.
      - lock (lock_ms) at slow
    * - A6
      - A reset while powered down with the clock stopped could enable the bias and the preset reference with no clock to end the count.
@@ -173,3 +173,102 @@ The acquisition mode changed the plan, so a fresh reviewer with only the specifi
      - costs CI time
      - Accepted. The wake bench runs 40.5 ms and judges f0 2 ms after wake-up against its value after READY.
      - the CI time in the README
+
+
+Review of the second landing
+----------------------------
+
+The landed circuit of commit 8c8e758 was read against its CI run on a clean clone, from the VHOLD records of its 27 lock runs and 3 wake runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The copy lasts the whole low half of the clock, so VHOLD carries VCTRL's humps (26 mVpp to 76 mVpp while acquiring). The acquisition settles with them, and when acquire falls the tracking loop climbs another 5 mV to 20 mV at 1 mV/ms to 3 mV/ms, so READY rises on a loop that is still moving. The slow samples average 0.8% below the slow corner's own lock.
+     - blocks f0 margin
+     - Two-phase transfer: C_int (48 pF) to a transfer capacitor C_T (16 pF) while CLK is low, C_T to C_HOLD (16 pF) while CLK is high, from cross-coupled kit NOR gates in the logic wrapper; copy_late, a falling-edge register of the sequencer, enables the transfer (failure notes "VHOLD follows VCTRL while the copy switch is closed" and "Latches and delay cells in the hold's phase logic"). The rest of the climb was the tracking mode's own lock point, so that mode went too (row H1).
+     - lock prints f0_drift_pct (change of f0 between the last two 1 ms windows) and lock_ms at every corner and in every mismatch sample; CI_RUN
+   * - L2
+     - lock_ms against 1% of VHOLD allows 4.5 mV at fast, worth more than 1% of f0, so it reports a lock that has not happened.
+     - costs margin
+     - lock_ms is read against a band of 1.5 mV, worth 0.23% of f0 at the steepest corner. That is tt, at 0.150% per mV, and not fast as the plan expected (0.112% per mV at slow, 0.100% at fast, from the ac bench's 5 kHz point plus and minus 5 mV).
+     - lock
+   * - L3
+     - The overshoot of VHOLD reads 24.7% to 44.4% in four fast samples against 20%, the acquisition ripple riding on the step.
+     - blocks loop_stability
+     - The transfer of L1 leaves no ripple on VHOLD.
+     - lock (overshoot_pct) in every sample
+   * - L4
+     - Every wake-up acquires again, with about 50 mVpp of ripple on VHOLD at fast from 2 ms to 11 ms after wake-up, while the wake figure reads one window at 2 ms.
+     - blocks the wake row's meaning
+     - The wake figure is the worst f0 error against the final value over every 1 ms window from 2 ms after wake-up to the end of the run, and the transfer of L1 keeps the filters still.
+     - wake at every corner
+   * - L5
+     - Enabling the loop integrator joins its mirror gates to the iref line that also sets the V-to-I.
+     - costs wake margin
+     - The bias cell has a unit leg of its own for the loop integrator (failure note "Loop enable moves the tuning current": 57.8% at tt and 29.7% at fast before, below 0.04% after).
+     - tuning (itune_enable_pct) at every corner
+   * - L6
+     - Two nodes float between open switches: mgs in the loop integrator while acquiring, mrs at the foot of the hold cell's divider outside the preset.
+     - minor
+     - mrs is pulled to VDD by a PMOS outside the preset, so the divider's foot switch has no voltage across it. mgs went with the mode switches (row H1). C_T, the new node between two switches, is joined to C_HOLD whenever copy is off (row H4).
+     - lock and wake records
+
+
+Review of the two-phase hold
+----------------------------
+
+The two-phase transfer, the loop integrator's own bias leg and the ties changed the tuning loop, so before they were built a fresh reviewer with only the specification, the plan and a description of the change worked its cases with small numerical models (a clocked model of the replica, chopper, commutator, loop pair and the three capacitors), without circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At slow the lock is not finished at READY: from VPRESET f0 is 1.9% low when acquisition ends and 1.3% low at READY, because the tracking time constant there is 80 pF over 6 nS, 13 ms. From VSS after a long power-down it is 3.3% low at READY.
+     - blocks f0 at slow
+     - The simulated circuit showed a second reason to drop tracking: its lock point sat 0.4% of f0 or more above the acquisition point at slow and fast (failure note "Tracking mode locks above the acquisition point"). The loop integrator now always runs at its five-fold gain, so the time constant at slow is that of the acquisition.
+     - lock (lock_ms, f0_drift_pct) at slow; `make wake-rail`
+   * - H2
+     - The drift rule passes those unfinished locks, with 0.11% and 0.27% between the last two windows while f0 is 1.3% and 3.3% off.
+     - costs margin
+     - With the full gain kept, the slow corner settles with a time constant of about 2.5 ms, and lock_ms is read against the 1.5 mV band as well as the drift.
+     - lock (lock_ms) at slow
+   * - H3
+     - The acquisition crossover at fast is 296 Hz with the tt transconductance and 488 Hz scaled, above the plan's 300 Hz; the overshoot from VDD reaches 12.9%.
+     - minor
+     - Accepted; the simulated overshoot from the preset is below 0.01% at every corner, and the wake-ups from either rail are recorded.
+     - lock (overshoot_pct, loop_stability) at fast; `make wake-rail`
+   * - H4
+     - C_T is left between two open switches during the wake wait and power-down, and droops on its own.
+     - minor
+     - The transfer switch stays closed whenever copy and copy_late are both low, so C_T is part of C_HOLD outside the loop run.
+     - wake records
+   * - H5
+     - C_int is now 20 pF, so 5 pA of leakage droops it 2.5 mV in 10 ms, the whole budget line.
+     - minor
+     - C_int became 48 pF when the VCTRL ripple was found to shift the lock (failure note "VCTRL ripple shifts the lock in mismatch samples"), and the held value that the filters use is on C_T and C_HOLD joined, 32 pF.
+     - wake at fast
+   * - H6
+     - The V-to-I floor puts the replica at 2133 Hz at slow, below half the clock, although the detector keeps the right sign.
+     - minor
+     - Still open (vtoi-floor in the open items).
+     - lock at slow; `make wake-rail` from VSS at slow
+   * - H7
+     - A PD that misses the setup time of a rising edge is caught one edge later, so the power-down follows the fifth rising edge, not the fourth.
+     - minor
+     - The README asks for five rising edges of CLK after PD rises.
+     - sequencer testbench (PD mid-period)
+
+Cases it worked that held: small-step margin (overshoot at most 3.5% at fast in a linear model), the lock from the preset at tt and fast, no step of VHOLD at the hand-over between modes in the model, a wake-up after 10 ms of power-down (f0 0.5% low at worst at fast), the detector's sign from 2133 Hz to 14 kHz of replica f0, PD in either clock phase, and switch charge of at most 0.3 fC an edge (15 uV on 20 pF). It could not decide whether the replica still works at fast with VHOLD at VDD, which `make wake-rail` answers, nor whether an uncommutated offset differs between modes, which the simulation then showed it did (H1).

@@ -7,30 +7,31 @@ nonius-filter is a self-tuned anti-aliasing low-pass for one channel of a wearab
  INP/INN -->|  gm1 --> X --> gm3 --> OUT            CMFB on X and on OUT                 |--> OUTP/OUTN (2 pF ADC)
             +-------------------------------------^--------------------------------------+
                                                   | itune (tail gate of every unit OTA)
- CLK --> std cells --> ck/ckb                     |
+ CLK --> std cells --> ck/ckb, sample/transfer    |
    |        |                               +-----+-----+
-   |        v                               |   V-to-I  |<-- VHOLD (C_HOLD 40 pF)
-   |   chopper (VCM +-10 mV) --> replica biquad (4 x 1 unit OTA, C 1.33% smaller)
-   |                                  |                         ^
-   |                                  v                         | copy, low half of each period
-   |                          loop pair -> commutator -> integrator -> VCTRL (C_int 40 pF)
-   |                                                      ^ acquire: five times the current
+   |        v                               |   V-to-I  |<-- VHOLD (C_HOLD 16 pF)
+   |   chopper (VCM +-10 mV) --> replica biquad (4 x 1 unit OTA, C 1.33% smaller)    ^
+   |                                  |                                              | transfer, CLK high
+   |                                  v                                      C_T 16 pF
+   |                          loop pair -> commutator -> integrator -> VCTRL (C_int 48 pF)
+   |                                                                         sample, CLK low
    v
- sequencer (RTL through d_cosim, kit cells at transistor level): preset to VPRESET, acquire, copy, isolate, enables, READY
- bias cell (constant current with start-up): iref, VCM = 0.45 VDD, VCM +-10 mV
+ sequencer (RTL through d_cosim, kit cells at transistor level): preset to VPRESET, copy, copy_late, isolate, enables, READY
+ bias cell (constant current with start-up): iref, iloop, VCM = 0.45 VDD, VCM +-10 mV
 ```
 
 ## Operation
 
-After reset the sequencer presets C_int and C_HOLD to VPRESET (2/11 of VDD, 0.2 V or more below every lock point) for PRESET_CYCLES, then runs the loop for LOCK_CYCLES and raises READY. For the first ACQUIRE_CYCLES of that count the loop integrator runs at about five times its tracking transconductance and output current, so it slews to the lock point, and it tracks for the rest. VCTRL is copied onto C_HOLD in the low half of every clock period while the loop runs.
+After reset the sequencer presets the three hold capacitors (C_int, C_T and C_HOLD) to VPRESET (2/11 of VDD, 0.2 V or more below every lock point) for PRESET_CYCLES, then runs the loop for LOCK_CYCLES and raises READY. The loop keeps running after READY.
 
-At PD the copy stops, C_int and C_HOLD are isolated while the loop still runs for one cycle, and then the loop, filters and bias are switched off. At wake-up with a held value the bias and filters start from VHOLD, C_int and C_HOLD stay isolated for WAKE_CYCLES while the replica and the loop integrator start, and the loop then runs the full LOCK_CYCLES count again before READY, because a long power-down can leave the held voltages at a rail. A wake-up without a held value, or after a PD that came during an acquisition, presets first.
+VHOLD moves once per clock period. While CLK is low, C_int (which carries VCTRL and its 10 kHz ripple) is joined to the transfer capacitor C_T; while CLK is high, C_T is joined to C_HOLD, so VHOLD takes a share of the difference at each rising edge and is flat in between. The two phases come from cross-coupled kit NOR gates, so neither switch closes before the other has opened. Whenever the copy is off (preset, wake wait, power-down), C_T stays joined to C_HOLD. The loop integrator runs at one gain from the preset through READY, so the held value does not step when the count ends.
+
+At PD the copy stops after the transfer of its last sample, C_int is isolated while the loop still runs for one cycle, and then the loop, filters and bias are switched off. At wake-up with a held value the bias and filters start from VHOLD, C_int stays isolated for WAKE_CYCLES while the replica and the loop integrator start, and the loop then runs the full LOCK_CYCLES count again before READY, because a long power-down can leave the held voltages at a rail. A wake-up without a held value, or after a PD that came before READY, presets first.
 
 | Parameter | Value | Time at 5 kHz |
 |---|---|---|
 | PRESET_CYCLES | 4 | 0.8 ms |
 | LOCK_CYCLES | 64 | 12.8 ms |
-| ACQUIRE_CYCLES | 48 | 9.6 ms |
 | WAKE_CYCLES | 8 | 1.6 ms |
 
 ## Results
@@ -97,6 +98,7 @@ The project needs the sign-off command `signoff`, which holds every figure to th
 | `make` | netlists the xschem cells and compiles the sequencer, then runs the whole circuit at typical from reset through lock and prints f0, Q and power (the lock bench at tt) |
 | `make test` | the unit tests (pytest), then `signoff run` on every configuration in signoff/, then the list of open items |
 | `make plots` | redraws doc/plots/vhold.png from the lock records of the last `make test` |
+| `make wake-rail` | the wake-ups from either rail at slow and fast (signoff/records/wake_rail.toml), too long for CI; their results are recorded below |
 
 CI (.ci/run) installs what it uses and runs `make test`.
 
@@ -113,7 +115,7 @@ CI (.ci/run) installs what it uses and runs `make test`.
 | RST_N | input | asynchronous reset, active low |
 | READY | output | filter tuned and valid |
 
-CLK must run whenever PD is low, and for four rising edges after PD rises (two of them pass PD through its synchroniser). A clock stopped while CLK is low leaves the copy switch closed, so VHOLD then follows VCTRL. The tolerance of CLK's duty cycle is not derived yet; every figure above was taken at 50%.
+CLK must run whenever PD is low, and for five rising edges after PD rises: two pass PD through its synchroniser, and one more covers a PD that misses the setup time of an edge. A clock stopped at either level leaves one of the two hold switches open, so VHOLD keeps its value while the clock is stopped, although VCTRL runs to a rail; the loop then has to recover when the clock returns. The tolerance of CLK's duty cycle is not derived yet; every figure above was taken at 50%.
 
 ## Files
 
@@ -123,6 +125,6 @@ CLK must run whenever PD is low, and for four rising edges after PD rises (two o
 | spice/ | biquad, replica, core, tune, the sequencer's wrapper (logic) and the top cell nonius |
 | rtl/ | the sequencer and its self-checking testbench |
 | benches/ | ngspice decks and their post scripts |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items; records/ holds the configuration of the records run outside CI |
 | tests/ | unit tests of the measurements and the sequencer, and planted faults |
 | doc/ | the design review, the notes on design failures, and the plot script with its plot |
