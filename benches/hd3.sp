@@ -14,7 +14,8 @@ rinn tn inn 10k
 
 .control
 save v(outp) v(outn)
-tran 1u 15.5m 0 1u
+* 0.9 us, because ngspice stopped the slow run at 4.0 ms with a 1 us step limit
+tran 1u 15.5m 0 0.9u
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
