@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
    * - R8
      - If CLK stops while locked, VCTRL runs to a rail and READY stays high. PD and the hold also wait for CLK.
      - minor (no row)
-     - The filters see only VHOLD, which moves only on a copy, so a clock stopped while high freezes their tuning. A clock stopped while low leaves the copy switch closed, so the README requires CLK whenever PD is low and for four rising edges after PD rises (two of them cross the synchroniser).
+     - The filters see only VHOLD, which moves only through the transfer capacitor, and a clock stopped at either level leaves one of the two hold switches open, so it freezes their tuning. The README requires CLK whenever PD is low and for five rising edges after PD rises (two cross the synchroniser, and one covers a PD that misses an edge's setup time, row H7).
      - sequencer testbench cases with CLK stopped low after the fourth edge past PD and stopped high while locked
    * - R9
      - PD 1 ms after reset holds an f0 error of 11% to 20%, and READY rises 1.6 ms after wake-up with f0 still 3% to 13% off.
@@ -101,7 +101,7 @@ A second reading of the plan and the specification, without simulation, raised f
    * - S2
      - With CLK required only until READY, a stopped clock freezes the chopper and commutator, VCTRL runs to a rail, and a later power-down stores it as a valid lock.
      - minor (no row)
-     - The pin table requires CLK whenever PD is low and for four rising edges after PD rises.
+     - The pin table requires CLK whenever PD is low and for five rising edges after PD rises.
      - sequencer testbench cases with CLK stopped high and low
    * - S3
      - Mismatch in a mirror after the commutator is a DC error that the loop balances with a phase error, 2% of f0 for 1% of mismatch.
@@ -146,7 +146,7 @@ The acquisition mode changed the plan, so a fresh reviewer with only the specifi
    * - A3
      - At a wake-up the detector sees the replica and bias starting and integrates that error at the acquisition current, 4.8% of f0 at tt 2 ms later for a start-up time constant of 0.5 ms.
      - blocks wake
-     - A wake-up with a valid flag waits WAKE_CYCLES (8) with the bias, filters and loop integrator on but C_int and C_HOLD isolated, so the filters run from the held VHOLD, and only then acquires.
+     - A wake-up with a valid flag waits WAKE_CYCLES (8) with the bias, filters and loop integrator on but C_int isolated and the copy off, so the filters run from the held VHOLD, and only then acquires.
      - wake at every corner
    * - A4
      - After a long power-down with both capacitors at VSS the slow corner acquires from 0 V and READY rises 1.0% low, or 3.8% low with 30% less detector gain. A PD during acquisition leaves a low value marked as held.
@@ -193,7 +193,7 @@ The landed circuit of commit 8c8e758 was read against its CI run on a clean clon
      - The copy lasts the whole low half of the clock, so VHOLD carries VCTRL's humps (26 mVpp to 76 mVpp while acquiring). The acquisition settles with them, and when acquire falls the tracking loop climbs another 5 mV to 20 mV at 1 mV/ms to 3 mV/ms, so READY rises on a loop that is still moving. The slow samples average 0.8% below the slow corner's own lock.
      - blocks f0 margin
      - Two-phase transfer: C_int (48 pF) to a transfer capacitor C_T (16 pF) while CLK is low, C_T to C_HOLD (16 pF) while CLK is high, from cross-coupled kit NOR gates in the logic wrapper; copy_late, a falling-edge register of the sequencer, enables the transfer (failure notes "VHOLD follows VCTRL while the copy switch is closed" and "Latches and delay cells in the hold's phase logic"). The rest of the climb was the tracking mode's own lock point, so that mode went too (row H1).
-     - lock prints f0_drift_pct (change of f0 between the last two 1 ms windows) and lock_ms at every corner and in every mismatch sample; CI_RUN
+     - lock prints f0_drift_pct (change of f0 between the last two 1 ms windows) and lock_ms at every corner and in every mismatch sample; CI run of 5673834
    * - L2
      - lock_ms against 1% of VHOLD allows 4.5 mV at fast, worth more than 1% of f0, so it reports a lock that has not happened.
      - costs margin
@@ -248,7 +248,7 @@ The two-phase transfer, the loop integrator's own bias leg and the ties changed 
    * - H3
      - The acquisition crossover at fast is 296 Hz with the tt transconductance and 488 Hz scaled, above the plan's 300 Hz; the overshoot from VDD reaches 12.9%.
      - minor
-     - Accepted; the simulated overshoot from the preset is below 0.01% at every corner, and the wake-ups from either rail are recorded.
+     - Accepted; the simulated overshoot from the preset is 0.023% or less at the three corners and 0.15% or less in every mismatch sample that ran, and the wake-ups from either rail reach READY locked.
      - lock (overshoot_pct, loop_stability) at fast; `make wake-rail`
    * - H4
      - C_T is left between two open switches during the wake wait and power-down, and droops on its own.

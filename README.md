@@ -36,58 +36,75 @@ At PD the copy stops after the transfer of its last sample, C_int is isolated wh
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them); nothing is drawn or extracted yet, and the model is not written yet. They were made by `signoff run signoff/filter.toml` inside .ci/run on a clean clone of commit 93eb08a on 2026-12-22 (8 cores, 1976 s for the whole of .ci/run). The verdict of that run was SIGNOFF OPEN: every miss is on the list in signoff/pending. The commits after it change documents, tests of the post scripts and the open items only, and a second CI run on a clean clone of c3bdfec gave the same figures, run for run, in 1930 s, with the same three mismatch runs stopped.
+Every figure below comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them); nothing is drawn or extracted yet, and the model is not written yet. They were made by `signoff run signoff/filter.toml` inside .ci/run on a clean clone of commit 5673834 on 2026-12-22 (8 cores, 2230 s for the whole of .ci/run), whose verdict was SIGNOFF OPEN: every miss is on the list in signoff/pending. The lock, wake, ac, cmfb, startup and powerdown figures are the same, run for run, as those of a first CI run of f181544, which differed only in the hd3 deck's step limit (see below).
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| f0_tt | 4850 Hz to 5150 Hz | 4997.1 Hz | tt | schematic | CI run of 93eb08a |
-| f0 | 4850 Hz to 5150 Hz | 4997.1 Hz, 4972.6 Hz, 5006.3 Hz | tt, slow, fast | schematic | CI run of 93eb08a |
-| f0_mismatch | 4850 Hz to 5150 Hz | 4868.7 Hz to 5084.2 Hz over the 21 samples that ran; 3 of 24 stopped in ngspice (see below; 4914.4 Hz to 4999.3 Hz on a diagnostic ngspice build outside CI) | tt, slow, fast, 8 samples each | schematic | CI run of 93eb08a; diagnostic reruns in the failure note |
-| f0_stretch (printed only) | 4925 Hz to 5075 Hz | 8 of the 21 samples outside | tt, slow, fast | schematic | CI run of 93eb08a |
-| q | 0.6364 to 0.7778 | 0.7041, 0.6999, 0.7030 | tt, slow, fast | schematic | CI run of 93eb08a |
-| wake | 3% | 0.24%, 0.32%, 0.12% | tt, slow, fast | schematic | CI run of 93eb08a |
-| hd3 | -40 dBc | -53.9 dBc, -72.3 dBc, -45.8 dBc | tt, slow, fast | schematic | CI run of 93eb08a |
-| noise | 80 uVrms | 68.8 uVrms | tt | schematic, from .noise | CI run of 93eb08a |
-| power | 6 uW | 3.34 uW | tt | schematic | CI run of 93eb08a |
-| pd_current | 200 nA | 87.3 nA (29.6 nA analog, 57.7 nA digital supply), without the flip-flops' leakage | fast | schematic, sequencer as RTL | CI run of 93eb08a |
-| cmfb_stability | 45 deg | 70.4 deg (least of 24 loops and currents) | tt, slow, fast | schematic | CI run of 93eb08a |
-| loop_stability | 20% | 5.4%, 2.8%, 18.0% | tt, slow, fast | schematic | CI run of 93eb08a |
-| startup | 100 us | 51.9 us (slowest of 9) | tt, slow, fast | schematic | CI run of 93eb08a |
+| f0_tt | 4850 Hz to 5150 Hz | 5000.2 Hz | tt | schematic | CI run of 5673834 |
+| f0 | 4850 Hz to 5150 Hz | 5000.2 Hz, 4977.5 Hz, 5018.8 Hz | tt, slow, fast | schematic | CI run of 5673834 |
+| f0_mismatch | 4850 Hz to 5150 Hz | not met: fast sample 5 at 5172.1 Hz; the other 20 samples that ran lie from 4893.1 Hz to 5112.8 Hz; slow samples 3, 4 and 8 stopped in ngspice | tt, slow, fast, 8 samples each | schematic | CI run of 5673834 |
+| f0_stretch (printed only) | 4925 Hz to 5075 Hz | 4 of the 21 samples that ran outside (tt sample 4, fast samples 3, 4 and 5) | tt, slow, fast | schematic | CI run of 5673834 |
+| q | 0.6364 to 0.7778 | 0.7041, 0.6999, 0.7030 | tt, slow, fast | schematic | CI run of 5673834 |
+| wake | 3% | 0.42%, 0.32%, 0.13% (worst 1 ms window from 2 ms after wake-up to the end) | tt, slow, fast | schematic | CI run of 5673834 |
+| hd3 | -40 dBc | -53.7 dBc, -71.2 dBc, -45.8 dBc | tt, slow, fast | schematic | CI run of 5673834 |
+| noise | 80 uVrms | 68.8 uVrms | tt | schematic, from .noise | CI run of 5673834 |
+| power | 6 uW | 4.00 uW | tt | schematic | CI run of 5673834 |
+| pd_current | 200 nA | 90.9 nA (29.0 nA analog, 61.9 nA digital supply), without the flip-flops' leakage | fast | schematic, sequencer as RTL | CI run of 5673834 |
+| cmfb_stability | 45 deg | 70.4 deg (least of 24 loops and currents) | tt, slow, fast | schematic | CI run of 5673834 |
+| loop_stability | 20% | 0.0084%, 0.0061%, 0.023% | tt, slow, fast | schematic | CI run of 5673834 |
+| startup | 100 us | 52.5 us (slowest of 9) | tt, slow, fast | schematic | CI run of 5673834 |
 | model_f0, model_agreement | 4850 Hz to 5150 Hz, 2% | model not written yet | | | |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus | CI run of 93eb08a |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus | CI run of 5673834 |
 | logic_route, logic_setup, logic_hold | 0, 0 ns, 0 ns | flow script not written yet | | | |
 
-Every run uses a shunt of 5 fF from each node to ground, which makes a diverging Newton iteration rarer (failure note "Whole-circuit transients stop with timestep too small": the kit's models have no voltage limiting, and ngspice retries a failed step from the diverged iterate, so one divergence ends the run). It moves the short benches' figures a little: without it the least CMFB margin is 66.7 deg instead of 70.4 deg, the slowest start-up is 47.5 us instead of 51.9 us, and Q and noise agree to within 0.0001 and 0.1 uVrms. Even so, ngspice stopped three mismatch runs with "timestep too small" (tt samples 3 and 5 at 4.0 ms, slow sample 8 at 6.2 ms), so row f0_mismatch is open. Every sample that ran is within the limit. A third round of changes to the options, the benches and the circuit, run outside CI on copies of the lock decks, found none that removes the stop: with the shunt, 4 of 20 and 3 of 51 whole lock runs stopped in two screens of mismatch seeds 1 to 16 (failure note, third round). The cause is in the simulator: ngspice retries a failed step from the diverged iterate, which has turned NaN, instead of from the last accepted solution. A diagnostic ngspice-45 build outside the project that retries from the last accepted solution ran the three stopped decks to the end, with f0 = 4914.4 Hz, 4999.3 Hz and 4967.4 Hz; those are no sign-off figures, and the row stays open with a reason that starts with "tool:".
+The fast mismatch samples spread from 4893.1 Hz to 5172.1 Hz while tt and slow stay within 4923.6 Hz to 5058.6 Hz; the cause of the fast spread is not found yet, and the row is open (failure note "VCTRL ripple shifts the lock in mismatch samples"). The stopped slow samples are the simulator's fault: ngspice retries a failed step from the diverged Newton iterate, and the kit's models have no voltage limiting (failure note "Whole-circuit transients stop with timestep too small"). Slow sample 3 read 4994.0 Hz over 13.5 ms to 14.5 ms before it stopped at 15.0 ms; samples 4 and 8 stopped at 12.8 ms and 9.6 ms. Every run uses a shunt of 5 fF from each node to ground, which makes a diverging iteration rarer; its effect on the short benches is in the same failure note.
+
+The tuning bench (benches/tuning.sp) runs the bias cell, the V-to-I, both filters and the loop integrator, and reads a sense copy of one tail unit across the loop integrator's enable. No row judges it, so `make test` runs it with `signoff sim` after the sign-off: the tuning current moves by 0.023% at tt, 0.033% at slow and 0.025% at fast (CI run of 5673834, schematic; 57.8% at tt before the loop integrator had its own bias leg, failure note "Loop enable moves the tuning current").
 
 The ac bench searches VHOLD for f0 = 5 kHz with the main filter, the replica, the bias cell and the V-to-I as in the product, so Q and noise are judged at the operating point that the lock reaches (VHOLD 0.699 V at tt, 0.852 V at slow, 0.455 V at fast). Block figures measured while designing, outside CI, are in the notes under doc/failures.
 
 ### Lock
 
-![VHOLD against time from reset at tt, slow and fast](doc/plots/vhold.png)
+![VHOLD against time from reset, at tt, slow and fast and in the 24 mismatch samples](doc/plots/vhold.png)
 
-The plot is made by doc/plots/vhold.py (`make plots`) from the lock records of the CI run of 93eb08a. The loop starts when the preset ends, 1.4 ms after reset is released. Acquisition ends at 11.0 ms, where the step of the copy's ripple shows at fast, and READY rises at 14.2 ms.
+The plot is made by doc/plots/vhold.py (`make plots`) from the lock records of the CI run of 5673834; the three stopped slow samples end where ngspice stopped them. The loop starts when the preset ends, 1.4 ms after reset is released, and READY rises at 14.2 ms. VHOLD moves once a period and is flat in between, and nothing in the loop changes between the preset and READY.
 
-| Figure (lock bench, CI run of 93eb08a, schematic) | tt | slow | fast |
+| Figure (lock bench, CI run of 5673834, schematic) | tt | slow | fast |
 |---|---|---|---|
-| lock time, VHOLD within 1% of its final value, from the end of the preset | 9.59 ms | 9.58 ms | 12.58 ms |
+| lock time, VHOLD within 1.5 mV of its final value, from the end of the preset | 4.40 ms | 9.60 ms | 3.00 ms |
+| lock time, slowest mismatch sample | 4.80 ms | 9.80 ms | 3.40 ms |
 | LOCK_CYCLES | 12.8 ms | 12.8 ms | 12.8 ms |
-| VHOLD at lock | 0.70 V | 0.84 V | 0.46 V |
-| VHOLD ripple, tracking | 7.3 mVpp | 5.5 mVpp | 11.5 mVpp |
+| f0 drift between the last two 1 ms windows | 0.0002% | 0.0056% | 0.0001% |
+| f0 drift, largest of the mismatch samples | 0.0002% | 0.010% | 0.0002% |
+| VHOLD ripple over the last 1 ms | 0.054 mVpp | 0.083 mVpp | 0.014 mVpp |
 
-The lock time at tt and slow is where acquire falls, because the acquisition settles a little away from the tracking point while the copy lasts the whole low half of the clock. At fast the step when acquire falls takes until 12.6 ms to settle within 1%, inside LOCK_CYCLES but with little margin; the short copy that removes it is an open item.
+The lock band of 1.5 mV is 0.3% of f0 or less at every corner. The steepest V-to-I is at tt, where the ac bench gives 0.150% of f0 per mV around its 5 kHz point (plus and minus 5 mV), against 0.112% per mV at slow and 0.100% at fast (ac bench decks run outside CI, schematic), so 1.5 mV is worth 0.23% of f0 at tt.
+
+### Wake-up from a rail
+
+A power-down of seconds can leave C_int, C_T and C_HOLD at a rail. `make wake-rail` locks the whole circuit, pulls the three capacitors to one rail through 1 MOhm during the 10 ms power-down (a stand-in for a long leak, in the bench only), and wakes up; READY rises 14.9 ms after PD falls. It is too long for CI. Results on the circuit of commit 583e068, schematic, run outside CI:
+
+| Corner, rail | VHOLD at wake-up | VHOLD within 1.5 mV of its final value | f0 in the 1 ms after READY | next 1 ms | drift |
+|---|---|---|---|---|---|
+| slow, VSS | 0.000 V | 37.2 ms | 4977.1 Hz | 4977.4 Hz | 0.008% |
+| slow, VDD | 1.080 V | 31.2 ms | 4977.7 Hz | 4977.7 Hz | 0.0001% |
+| fast, VSS | 0.017 V | 30.2 ms | 5018.8 Hz | 5018.8 Hz | 0.0001% |
+| fast, VDD | 1.318 V | 29.8 ms | 5018.8 Hz | 5018.8 Hz | 0.0001% |
+
+Every case reaches READY (39.4 ms) locked, at the corner's own lock frequency. The slowest, slow from VSS, settles 2.2 ms before READY.
 
 ### Cost of a run
 
-CPU time of one ngspice run on one thread in the CI run of 93eb08a, read from the processes every 5 s (8 runs shared 8 cores):
+Wall time of one ngspice run on one thread in the CI run of 5673834, from the run folders' file times (8 runs shared 8 cores, so these are wall times, not CPU times):
 
 | Bench | Simulated time | tt | slow | fast |
 |---|---|---|---|---|
-| lock | 15.5 ms | 334 s | 349 s | 344 s |
-| wake | 41 ms | 780 s | 876 s | 815 s |
-| hd3 | 15.5 ms | 342 s | 320 s | 341 s |
-| powerdown | 5 ms | | | 72 s |
+| lock | 15.5 ms | 5.9 min | 5.8 min | 5.6 min |
+| wake | 41 ms | 17.0 min | 17.3 min | 17.1 min |
+| hd3 | 15.5 ms | 6.9 min | 7.7 min | 6.4 min |
+| powerdown | 5 ms | | | 1.4 min |
 
-The 24 mismatch locks took 279 s to 409 s each. The first landing's options (gear with cshunt=200f) took about 17 minutes of CPU for the same lock at tt. The tt lock deck of that CI run, rerun alone with gear in place of trap, gave f0 = 4996.85 Hz against 4997.06 Hz and took 390 s of CPU against 334 s, so trap is kept.
+The 24 mismatch locks took 5.5 min to 8.1 min each, the three that stopped included. The hold's phase logic is three kit NOR gates, an AND and an AND-OR with no delay cells, because delay cells added about 70% to the CPU time of a lock (failure note "Latches and delay cells in the hold's phase logic").
 
 ## Tools and set-up
 

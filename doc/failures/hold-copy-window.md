@@ -6,6 +6,6 @@ Cause: a window in which VHOLD is joined to VCTRL makes the held value a weighte
 
 Fix: a two-phase transfer through a third capacitor. C_int is joined to the transfer capacitor C_T while CLK is low, and C_T to C_HOLD while CLK is high; the two phases come from cross-coupled kit NOR gates in the logic wrapper, so neither switch closes before the other has opened. VHOLD therefore moves once a period, at the rising edge, by a share of the difference, and is flat in between. The low-frequency integrating capacitance is 80 pF as before, split as C_int 48 pF, C_T 16 pF and C_HOLD 16 pF (the first cut's 20 pF, 20 pF and 40 pF let the VCTRL ripple shift the lock, failure note "VCTRL ripple shifts the lock in mismatch samples"); the transfer adds a pole of the sampled loop near 1 kHz. While copy is low the transfer switch stays closed, so C_T is part of C_HOLD through the preset, the wake wait and power-down.
 
-With the fix, VHOLD ripple over the last millisecond of the lock is 0.029 mVpp at tt, 0.050 mVpp at slow and 0.0075 mVpp at fast, the overshoot is below 0.004%, and f0 drifts by less than 0.005% between the last two 1 ms windows (lock bench, runs outside CI at the three corners, schematic). The figures of every CI run are in the README.
+With the fix, VHOLD ripple over the last millisecond of the lock is 0.054 mVpp at tt, 0.083 mVpp at slow and 0.014 mVpp at fast, the overshoot is 0.023% or less, and f0 drifts by 0.006% or less between the last two 1 ms windows; over the 21 mismatch samples that ran, the largest overshoot is 0.15% and the largest drift 0.010% (lock bench, first CI run of f181544, schematic).
 
 The step at the end of acquisition did not go away with the ripple; see "Tracking mode locks above the acquisition point".

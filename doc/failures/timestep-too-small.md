@@ -109,3 +109,7 @@ The ties were tried because a 1 fF probe on the loop integrator's mode-switch no
 Where the stops fall: at fast, about 20 us after the loop integrator is enabled at the end of the preset (1.42 ms), and at rising clock edges while acquire is high (4.0 ms to 6.2 ms). None fell in tracking (after 11 ms), nor in the wake and hd3 runs of CI. At the 1.42 ms stops the loop integrator is starting up: in fast sample 9 its internal nodes rose from near 0 V to about 0.5 V in the last 10 us before the stop, while the bias cell's cascode node fell from 0.65 V to 0.41 V. The loop's mirror gates (an estimated 10 pF or more with the acquisition units) connect to the bias cell's iref line at enable, which would explain the dip; the V-to-I takes its reference from the same line, so the tuning current is likely disturbed while it lasts (not measured). This happens before READY.
 
 So the remedy of the second round stays, and the three stopped CI runs stay listed with the mismatch row, as a fault of the simulator ("tool:"), with the f0 of those three decks from the diagnostic build beside it. `set xtrtol=7` cuts a lock from about 330 s to about 250 s of CPU and gave f0 = 5006.37 Hz at fast against 5006.3 Hz in CI, but it does not lower the stop rate, and it is not in signoff/filter.toml.
+
+## With the two-phase hold
+
+The circuit with the two-phase hold and the loop integrator at its full gain throughout still meets the stop. In the first CI run of commit f181544, ngspice stopped slow mismatch samples 3, 4 and 8 of the lock bench (at 15.0 ms, 12.8 ms and 9.6 ms) and the hd3 run at slow (at 4.0 ms); every other lock, wake and hd3 run reached its end. Copies of the stopped hd3 deck, run outside CI, reached 15.5 ms with a step limit of 0.9 us or 0.8 us (HD3 -71.22 dBc and -71.22 dBc) and stopped again at 4.0 ms with a print step of 2 us, so the hd3 deck limits its step to 0.9 us. The stopped lock samples stay with the mismatch row in the open items. The diagnostic ngspice build of the third round, which retried from the last accepted solution, was not on this machine and was not rebuilt, so those three samples have no figure from it.
