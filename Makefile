@@ -68,6 +68,12 @@ plots: $(VENV)/installed
 wake-rail: build
 	signoff sim signoff/records/wake_rail.toml wake_rail --corner slow,fast --at rail=0,1 -j 4 --out build/records/wake_rail
 
+# shortest bench of each block and the whole-circuit lock at the crossings of the ranges; outside CI, doc/crossings.rst records them
+.PHONY: crossings
+
+crossings: build
+	signoff sim signoff/records/crossings.toml cmfb ac startup tuning powerdown lock --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3 --out build/records/crossings
+
 clean:
 	rm -rf build
 
