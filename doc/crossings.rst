@@ -1,0 +1,414 @@
+Crossings of the corner ranges
+==============================
+
+The CI corners move process, supply, temperature and the passives together. The slow corner is ss at 1.08 V and 0 C with wcs resistors, capacitors and HBT, and the fast corner is ff at 1.32 V and 70 C with bcs passives. The specification's ranges allow other combinations, and a block can fail at one of them while it passes at both CI corners. Four such crossings are run once, outside CI, with the shortest bench of each block and with the whole-circuit lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 12 18 36
+
+   * - Case
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBT
+     - Reason
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - typical
+     - slow and cold at the low supply, without the wcs passives that the slow corner adds
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 70 C
+     - typical
+     - fast and hot at the low supply, where the leakage is high and the headroom is least
+   * - ss_bcs
+     - ss
+     - 1.2 V
+     - 27 C
+     - bcs
+     - slow transistors against fast passives
+   * - ff_wcs
+     - ff
+     - 1.2 V
+     - 27 C
+     - wcs
+     - fast transistors against slow passives, where the filters need the most tuning current
+
+The digital supply (vddd) equals the supply in each case. A corner that names no resistor, capacitor or HBT corner is run on the PDK's typical sections (res_typ, cap_typ and hbt_typ in the run's deck).
+
+Benches
+-------
+
+The shortest bench of each block is run, together with the lock of the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Bench
+     - Blocks
+     - Figures
+   * - cmfb
+     - CMFB loops of the main filter and the replica
+     - least phase margin of the four loops at 10 nA and 150 nA of unit current
+   * - ac
+     - unit OTAs, both biquads, V-to-I and bias cell at the 5 kHz point
+     - VHOLD for f0 = 5 kHz, Q, output noise from 10 Hz to 5 kHz from .noise
+   * - startup
+     - bias cell
+     - slowest start-up of the fast supply ramp, the slow supply ramp and the enable
+   * - tuning
+     - loop integrator, V-to-I, bias cell, both filters
+     - largest move of the tuning current after the loop integrator is enabled
+   * - powerdown
+     - every block held in power-down, sequencer as RTL
+     - supply current of both supplies
+   * - lock
+     - whole circuit: chopper, commutator, loop integrator, hold, sequencer, both filters
+     - f0 from two test tones after lock, VHOLD overshoot, supply power, lock time, f0 drift
+
+Run
+---
+
+Every figure in this document comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them). The run is `make crossings` on commit 0f69bb8, made on 2026-12-22. It runs `signoff sim` on signoff/records/crossings.toml, which includes signoff/filter.toml and so uses its simulator options (`reltol=1e-4 method=trap convabsstep=10 cshunt=5f`), without mismatch samples and on three workers. The whole run took 12.6 minutes of wall time, and each lock took 6.3 to 7.9 minutes on a shared machine. Every deck ran to its end and every measurement found its value.
+
+`signoff sim --corner` judges every row at the named corners in place of the row's own corners. It therefore also judges noise and power, which the specification gives at typical only, and pd_current, which it gives at the fast corner (1.32 V, 70 C). It printed noise and power as missed at ff_wcs and exits with status 1, so `make crossings` ends with an error although no row that applies at these crossings is missed. In the table below such figures carry no row.
+
+Results
+-------
+
+A row applies where the specification holds it at every corner. Q, f0, CMFB stability, loop stability and start-up apply at all four crossings. Noise, supply power and power-down current have no row here, and the typical or fast limit is given for comparison only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 24 14 22 17
+
+   * - Case
+     - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - ss_cold
+     - cmfb
+     - least phase margin
+     - 85.0 deg
+     - 45 deg or more (cmfb_stability)
+     - met
+   * - ss_cold
+     - ac
+     - Q
+     - 0.7037
+     - 0.6364 to 0.7778 (q)
+     - met
+   * - ss_cold
+     - ac
+     - output noise
+     - 69.9 uVrms
+     - 80 uVrms at typical
+     - no row
+   * - ss_cold
+     - startup
+     - slowest start-up
+     - 43.0 us
+     - 100 us or less (startup)
+     - met
+   * - ss_cold
+     - tuning
+     - tuning current move at loop enable
+     - 0.032%
+     - none
+     - no row
+   * - ss_cold
+     - powerdown
+     - supply current
+     - 1.61 nA
+     - 200 nA at fast
+     - no row
+   * - ss_cold
+     - lock
+     - f0
+     - 4999.8 Hz
+     - 4850 Hz to 5150 Hz (f0)
+     - met
+   * - ss_cold
+     - lock
+     - VHOLD overshoot
+     - 0.0052%
+     - 20% or less (loop_stability)
+     - met
+   * - ss_cold
+     - lock
+     - supply power
+     - 3.34 uW
+     - 6 uW at typical
+     - no row
+   * - ff_hot_low
+     - cmfb
+     - least phase margin
+     - 72.7 deg
+     - 45 deg or more (cmfb_stability)
+     - met
+   * - ff_hot_low
+     - ac
+     - Q
+     - 0.7022
+     - 0.6364 to 0.7778 (q)
+     - met
+   * - ff_hot_low
+     - ac
+     - output noise
+     - 68.9 uVrms
+     - 80 uVrms at typical
+     - no row
+   * - ff_hot_low
+     - startup
+     - slowest start-up
+     - 14.4 us
+     - 100 us or less (startup)
+     - met
+   * - ff_hot_low
+     - tuning
+     - tuning current move at loop enable
+     - 0.014%
+     - none
+     - no row
+   * - ff_hot_low
+     - powerdown
+     - supply current
+     - 73.8 nA
+     - 200 nA at fast
+     - no row
+   * - ff_hot_low
+     - lock
+     - f0
+     - 5006.2 Hz
+     - 4850 Hz to 5150 Hz (f0)
+     - met
+   * - ff_hot_low
+     - lock
+     - VHOLD overshoot
+     - 0.0025%
+     - 20% or less (loop_stability)
+     - met
+   * - ff_hot_low
+     - lock
+     - supply power
+     - 4.07 uW
+     - 6 uW at typical
+     - no row
+   * - ss_bcs
+     - cmfb
+     - least phase margin
+     - 74.1 deg
+     - 45 deg or more (cmfb_stability)
+     - met
+   * - ss_bcs
+     - ac
+     - Q
+     - 0.7058
+     - 0.6364 to 0.7778 (q)
+     - met
+   * - ss_bcs
+     - ac
+     - output noise
+     - 60.1 uVrms
+     - 80 uVrms at typical
+     - no row
+   * - ss_bcs
+     - startup
+     - slowest start-up
+     - 27.8 us
+     - 100 us or less (startup)
+     - met
+   * - ss_bcs
+     - tuning
+     - tuning current move at loop enable
+     - 0.022%
+     - none
+     - no row
+   * - ss_bcs
+     - powerdown
+     - supply current
+     - 2.16 nA
+     - 200 nA at fast
+     - no row
+   * - ss_bcs
+     - lock
+     - f0
+     - 5006.4 Hz
+     - 4850 Hz to 5150 Hz (f0)
+     - met
+   * - ss_bcs
+     - lock
+     - VHOLD overshoot
+     - 0.20%
+     - 20% or less (loop_stability)
+     - met
+   * - ss_bcs
+     - lock
+     - supply power
+     - 3.18 uW
+     - 6 uW at typical
+     - no row
+   * - ff_wcs
+     - cmfb
+     - least phase margin
+     - 71.0 deg
+     - 45 deg or more (cmfb_stability)
+     - met
+   * - ff_wcs
+     - ac
+     - Q
+     - 0.6991
+     - 0.6364 to 0.7778 (q)
+     - met
+   * - ff_wcs
+     - ac
+     - output noise
+     - 93.5 uVrms
+     - 80 uVrms at typical
+     - no row (above the typical limit)
+   * - ff_wcs
+     - startup
+     - slowest start-up
+     - 46.6 us
+     - 100 us or less (startup)
+     - met
+   * - ff_wcs
+     - tuning
+     - tuning current move at loop enable
+     - 0.022%
+     - none
+     - no row
+   * - ff_wcs
+     - powerdown
+     - supply current
+     - 21.0 nA
+     - 200 nA at fast
+     - no row
+   * - ff_wcs
+     - lock
+     - f0
+     - 4973.4 Hz
+     - 4850 Hz to 5150 Hz (f0)
+     - met
+   * - ff_wcs
+     - lock
+     - VHOLD overshoot
+     - 0.0070%
+     - 20% or less (loop_stability)
+     - met
+   * - ff_wcs
+     - lock
+     - supply power
+     - 6.22 uW
+     - 6 uW at typical
+     - no row (above the typical limit)
+
+The least CMFB margin is in the replica's loop on its X nodes at 150 nA in every case. The start-up bench reads 0 us for the slow supply ramp in every case, because the bias current is already within 5% of its final value when the supply passes 95%. The power-down current is taken with the sequencer as RTL, so it leaves out the flip-flops' leakage as the CI figure does. At ff_hot_low it splits into 25.4 nA from the analog supply and 48.4 nA from the digital supply.
+
+Lock
+----
+
+In every case the loop had settled before f0 was taken over the last 1 ms of the run (14.5 ms to 15.5 ms of simulated time). The lock time is counted from the end of the preset at 1.4 ms, and READY rose at 14.2 ms in every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 18 16 16
+
+   * - Case
+     - VHOLD after lock
+     - Lock time (1.5 mV)
+     - f0 drift, last two 1 ms windows
+     - VHOLD ripple, last 1 ms
+     - f0 error
+   * - ss_cold
+     - 0.660 V
+     - 5.20 ms
+     - 0.00015%
+     - 0.049 mVpp
+     - 0.00%
+   * - ff_hot_low
+     - 0.568 V
+     - 4.60 ms
+     - 0.00003%
+     - 0.004 mVpp
+     - +0.12%
+   * - ss_bcs
+     - 0.546 V
+     - 2.80 ms
+     - 0.00012%
+     - 0.047 mVpp
+     - +0.13%
+   * - ff_wcs
+     - 0.869 V
+     - 9.00 ms
+     - 0.0036%
+     - 0.090 mVpp
+     - -0.53%
+
+ff_wcs is the slowest case, and VHOLD has the longest way to go there, 0.65 V from the preset (0.219 V) to its lock point against 0.33 V to 0.46 V in the other cases. It is within 1.5 mV of its final value from 10.4 ms on, 3.8 ms before READY, and 0.4 mV below it when the test tones start at 12 ms. Its f0 error of -0.53% is the largest of the four, a little beyond the -0.45% of the slow corner in the CI run of commit 5673834.
+
+Noise and power with wcs passives
+---------------------------------
+
+At ff_wcs the output noise (93.5 uVrms) and the supply power (6.22 uW) are above the limits that the specification sets at typical. No row is missed, because both rows hold at typical only, where CI gives 68.8 uVrms and 4.00 uW.
+
+Copies of the ac bench's deck from the ff_wcs run folder, changed only in the PDK's corner sections and run with ngspice outside the project, separate the transistors from the passives at 1.2 V and 27 C (schematic, same options). The supply current is that of the ac bench at its 5 kHz point (both filters, bias cell and V-to-I, without the loop integrator, the logic and the clock). At ff_wcs it accounts for 5.5 uW of the lock's 6.22 uW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 18 18 20
+
+   * - Transistors
+     - Resistors and capacitors
+     - VHOLD for 5 kHz
+     - Supply current
+     - Output noise
+   * - tt
+     - typical
+     - 0.699 V
+     - 2.62 uA
+     - 68.8 uVrms
+   * - ff
+     - typical
+     - 0.687 V
+     - 2.63 uA
+     - 67.7 uVrms
+   * - ss
+     - typical
+     - 0.711 V
+     - 2.61 uA
+     - 70.0 uVrms
+   * - tt
+     - bcs
+     - 0.536 V
+     - 1.88 uA
+     - 59.3 uVrms
+   * - tt
+     - wcs resistors, typical capacitors
+     - 0.806 V
+     - 3.42 uA
+     - 84.3 uVrms
+   * - tt
+     - typical resistors, wcs capacitors
+     - 0.762 V
+     - 3.23 uA
+     - 73.0 uVrms
+   * - tt
+     - wcs
+     - 0.887 V
+     - 4.61 uA
+     - 95.5 uVrms
+   * - ff
+     - wcs
+     - 0.875 V
+     - 4.60 uA
+     - 93.5 uVrms
+
+The passives decide both figures, and the transistors move them by about 2% or less. With wcs resistors and capacitors the filters need 76% more current for 5 kHz than at typical, and the noise rises by 36% to 39%, close to the square root of the current ratio (33%). The resistors' corner alone gives most of the rise in noise. This fits noise from the OTAs' current sources, which grows with the bias current while the transconductance that refers it to the input is fixed by f0 and the capacitors. The per-device summary of ngspice's .noise did not add up to its own total in these runs, so it is not used to confirm that.
