@@ -68,7 +68,7 @@ plots: $(VENV)/installed
 wake-rail: build
 	signoff sim signoff/records/wake_rail.toml wake_rail --corner slow,fast --at rail=0,1 -j 4 --out build/records/wake_rail
 
-# shortest bench of each block and the whole-circuit lock at the crossings of the ranges; outside CI, doc/crossings.rst records them
+# short benches and the whole-circuit lock at the crossings of the ranges, run outside CI
 .PHONY: crossings
 
 crossings: build
