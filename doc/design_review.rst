@@ -106,7 +106,7 @@ A second reading of the plan and the specification, without simulation, raised f
    * - S3
      - Mismatch in a mirror after the commutator is a DC error that the loop balances with a phase error, 2% of f0 for 1% of mismatch.
      - blocks f0_mismatch
-     - loop_ota commutates its mirror devices together with the pair's currents, and its gain units sit on the commutated gates, so the mirror's mismatch has no mean. The boosters of its regulated cascodes are not commutated and leave 83 pA (one sigma) at fast, 0.39% of f0 at the tracking transconductance of the time; the loop now runs at about five times that transconductance (row H1), which scales the share to about 0.08%, an estimate not yet rerun. It is still open.
+     - loop_ota commutates its mirror devices together with the pair's currents, and its gain units sit on the commutated gates, so the mirror's mismatch has no mean. The boosters and the p cascodes are not commutated. With the gain units always on they left 845 pA (one sigma) at fast and put one fast sample 0.4% above the limit, so the boosters were made narrow and long, which lifts the mirror drains out of weak-inversion drain conductance, and the p cascodes four times larger; the loop integrator alone now leaves 133 pA at fast, 99 pA at tt and 90 pA at slow (failure note "Uncommutated offset of the loop integrator").
      - f0_mismatch, 8 samples at each corner
    * - S4
      - A copy that lasts the whole low half of the clock puts VCTRL's 10 kHz ripple on both filters and lets the ripple's shape decide the held value.

@@ -120,13 +120,13 @@ C {lab_pin.sym} -320 -1050 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -280 -1020 0 0 {name=l59 sig_type=std_logic lab=gna}
 C {lab_pin.sym} -280 -1050 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {booster load, large for low offset} -255 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -850 0 0 {name=MA1 l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -850 0 0 {name=MA1 l=64u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -880 0 0 {name=l61 sig_type=std_logic lab=gna}
 C {lab_pin.sym} -320 -850 0 0 {name=l62 sig_type=std_logic lab=e1}
 C {lab_pin.sym} -280 -820 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 -850 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {booster, sets the mirror drains at 0.13 V to 0.23 V} -255 -870 0 0 0.2 0.2 {}
+T {narrow and long, so the mirror drains sit at 0.23 V to 0.31 V, out of weak-inversion gds} -255 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -1150 0 0 {name=ML3 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 -1180 0 0 {name=l65 sig_type=std_logic lab=vdd}
@@ -141,13 +141,13 @@ C {lab_pin.sym} -120 -1050 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -80 -1020 0 0 {name=l71 sig_type=std_logic lab=gnb}
 C {lab_pin.sym} -80 -1050 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {booster load, large for low offset} -55 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -850 0 0 {name=MA2 l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -850 0 0 {name=MA2 l=64u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 -880 0 0 {name=l73 sig_type=std_logic lab=gnb}
 C {lab_pin.sym} -120 -850 0 0 {name=l74 sig_type=std_logic lab=e2}
 C {lab_pin.sym} -80 -820 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -850 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {booster, sets the mirror drains at 0.13 V to 0.23 V} -55 -870 0 0 0.2 0.2 {}
+T {narrow and long, so the mirror drains sit at 0.23 V to 0.31 V, out of weak-inversion gds} -55 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1150 0 0 {name=MB10 l=30u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -1180 0 0 {name=l77 sig_type=std_logic lab=vdd}
@@ -341,20 +341,20 @@ C {lab_pin.sym} 1600 -1480 0 0 {name=l182 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1500 -1620 0 0 {name=l183 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 -1380 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {demodulates the pair currents} 1440 -1425 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1200 0 0 {name=MC1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1200 0 0 {name=MC1 l=16u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -1230 0 0 {name=l185 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1380 -1200 0 0 {name=l186 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1420 -1170 0 0 {name=l187 sig_type=std_logic lab=dnode}
 C {lab_pin.sym} 1420 -1200 0 0 {name=l188 sig_type=std_logic lab=vdd}
-T {cascode} 1445 -1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -1200 0 0 {name=MC2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {large, its mismatch is not chopped} 1445 -1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -1200 0 0 {name=MC2 l=16u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1720 -1230 0 0 {name=l189 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1680 -1200 0 0 {name=l190 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1720 -1170 0 0 {name=l191 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1720 -1200 0 0 {name=l192 sig_type=std_logic lab=vdd}
-T {cascode} 1745 -1220 0 0 0.2 0.2 {}
+T {large, its mismatch is not chopped} 1745 -1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1000 0 0 {name=MC3 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -1030 0 0 {name=l193 sig_type=std_logic lab=dnode}

@@ -8,4 +8,4 @@ Cause: the ripple of VCTRL is the detector's current integrated on C_int alone d
 
 Fix: the same 80 pF, which sets the loop's crossover, is split as C_int 48 pF, C_T 16 pF and C_HOLD 16 pF, so the ripple falls by 2.4 times at the same crossover. The transfer's pole moves up to about 1 kHz, and C_T with C_HOLD form a 32 pF hold through the wake wait and power-down.
 
-With the split, the slow corner's own lock moved from 4955.3 Hz to 4977.5 Hz and slow sample 3 from 4780.4 Hz to 4994.0 Hz (read over 13.5 ms to 14.5 ms, before ngspice stopped that run at 15.0 ms). The tt samples did not move (4923.6 Hz to 5058.6 Hz) and neither did the fast ones (4893.1 Hz to 5172.1 Hz, sample 5 still 0.4% above the limit), so the ripple was the cause at slow only. The fast spread is still open in the project's list of open items.
+With the split, the slow corner's own lock moved from 4955.3 Hz to 4977.5 Hz and slow sample 3 from 4780.4 Hz to 4994.0 Hz (read over 13.5 ms to 14.5 ms, before ngspice stopped that run at 15.0 ms). The tt samples did not move (4923.6 Hz to 5058.6 Hz) and neither did the fast ones (4893.1 Hz to 5172.1 Hz, sample 5 still 0.4% above the limit), so the ripple was the cause at slow only. The fast spread came from the loop integrator's uncommutated boosters and p cascodes, and is fixed in failure note "Uncommutated offset of the loop integrator".
