@@ -72,3 +72,26 @@ clean:
 	rm -rf build
 
 build/xschem/loop_ota.spice: xschem/commutator.sch xschem/commutator.sym
+
+# drawn core: magic draws it from layout/core.tcl, then the rhigh implants that magic leaves out are added
+.PHONY: layout core-plot
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/core.gds build/layout/core.spice
+
+build/layout/core.gds: layout/core.tcl layout/fixup.py
+	@mkdir -p $(@D)
+	rm -f $(@D)/core.raw.gds
+	CORE_GDS=$(@D)/core.raw.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $(@D)/core.raw.gds || { tail -20 $(@D)/magic.log; echo "magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/fixup.py $(@D)/core.raw.gds $@
+
+# the schematic that the drawn core is compared with, without the estimated wire loads that a drawn cell loses
+build/layout/core.spice: spice/core.sp spice/biquad.sp spice/replica.sp build/xschem/ota.spice build/xschem/cmfb.spice
+	@mkdir -p $(@D)
+	grep -hiv '\bcparasitic\b' $^ > $@
+
+core-plot: build/layout/core.gds
+	$(PYTHON_EXE) doc/plots/core.py $< doc/plots/core.png

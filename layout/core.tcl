@@ -255,4 +255,207 @@ build_cell cmfb {inp inn outp outn vcm ctl itail en vdd vss} {
     {dp vdd vdd vdd 1 4} {tie vdd}
 } {}
 
-foreach name {ota cmfb} { load $name; gds write $name.gds }
+
+# top cell
+cellname create core
+edit
+load core
+
+# capacitor array: 11 x 9 units in common centroid, every group in pairs about the center unit,
+# and a ring of dummy units; a unit's top plate goes up and its bottom plate down into the gaps
+set main 18.26
+set replica 18.14
+set columns 13
+set rows 11
+set pitch_x [expr {$main + 1.2 + 1.0}]
+
+# pairs of each group: {name pairs size first-unit twin-unit}, a unit being {top bottom}
+set groups [list \
+    [list c1 10 $main {xp xn} {xn xp}] \
+    [list c2 19 $main {outp outn} {outn outp}] \
+    [list rc1 5 $replica {rxp rxn} {rxn rxp}] \
+    [list rc2 9 $replica {routp routn} {routn routp}] \
+    [list load 2 $replica {routp vss} {routn vss}] \
+    [list dummy 4 $main {vss vss} {vss vss}]]
+set half 49
+foreach group $groups { set used([lindex $group 0]) 0 }
+for {set c 0} {$c < $columns} {incr c} {
+    for {set r 0} {$r < $rows} {incr r} { set unit($c,$r) [list vss vss $main] }
+}
+for {set k 0} {$k < $half} {incr k} {
+    set best ""
+    set lead -1e9
+    foreach group $groups {
+        lassign $group name pairs
+        set ahead [expr {double($pairs) * ($k + 1) / $half - $used($name)}]
+        if {$ahead > $lead} { set lead $ahead; set best $group }
+    }
+    lassign $best name pairs size first twin
+    incr used($name)
+    set i [expr {$k % 11}]
+    set j [expr {$k / 11}]
+    set unit([expr {$i + 1}],[expr {$j + 1}]) [list {*}$first $size]
+    set unit([expr {11 - $i}],[expr {9 - $j}]) [list {*}$twin $size]
+}
+set unit(6,5) [list routp routn $replica]
+
+# tracks of each gap; gap r lies under row r
+set order {xp xn outp outn vss rxp rxn routp routn}
+set most 0
+for {set g 0} {$g <= $rows} {incr g} {
+    set nets {}
+    for {set c 0} {$c < $columns} {incr c} {
+        if {$g > 0} { lappend nets [lindex $unit($c,[expr {$g - 1}]) 0] }
+        if {$g < $rows} { lappend nets [lindex $unit($c,$g) 1] }
+    }
+    set gap_nets($g) [order_nets [lsort -unique $nets] $order]
+    set most [expr {max($most, [llength $gap_nets($g)])}]
+}
+set gap_height [expr {1.0 + ($most - 1) * 1.0 + 1.8}]
+set pitch_y [expr {$main + 1.2 + $gap_height}]
+
+set left_nets {inp inn xp xn outp outn itune en vcm vdd vss}
+set right_nets {rinp rinn rxp rxn routp routn}
+set trunk_pitch 2.0
+set x_array [expr {[llength $left_nets] * $trunk_pitch + 6.0}]
+
+proc cap_unit {cx cy size} {
+    set h [expr {$size / 2.0}]
+    rect m5 [expr {$cx - $h - 0.6}] [expr {$cy - $h - 0.6}] [expr {$cx + $h + 0.6}] [expr {$cy + $h + 0.6}]
+    rect mimcap [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    rect m6 [expr {$cx - $h + 0.2}] [expr {$cy - $h + 0.2}] [expr {$cx + $h - 0.2}] [expr {$cy + $h - 0.2}]
+    rect mimcc [expr {$cx - $h + 0.2}] [expr {$cy - $h + 0.2}] [expr {$cx + $h - 0.2}] [expr {$cy + $h - 0.2}]
+}
+
+for {set g 0} {$g <= $rows} {incr g} {
+    set y [expr {$g * $pitch_y + 1.0}]
+    foreach net $gap_nets($g) {
+        set track($g,$net) $y
+        set y [expr {$y + 1.0}]
+    }
+}
+
+for {set c 0} {$c < $columns} {incr c} {
+    for {set r 0} {$r < $rows} {incr r} {
+        lassign $unit($c,$r) top bottom size
+        set cx [expr {$x_array + $c * $pitch_x + $pitch_x / 2.0}]
+        set cy [expr {$r * $pitch_y + $gap_height + ($main + 1.2) / 2.0}]
+        cap_unit $cx $cy $size
+        set h [expr {$size / 2.0}]
+
+        # top plate: topmetal1 up to its track, topvia1 and via4 down to metal4
+        set yt $track([expr {$r + 1}],$top)
+        set xt [expr {$cx + 3.82}]
+        rect m6 [expr {$xt - 0.82}] [expr {$cy + $h - 0.2}] [expr {$xt + 0.82}] [expr {$yt + 0.8}]
+        rect m5 [expr {$xt - 0.4}] [expr {$yt - 0.4}] [expr {$xt + 0.4}] [expr {$yt + 0.4}]
+        via via5 $xt $yt 0.31
+        via via4 $xt $yt
+        lappend reach([expr {$r + 1}],$top) $xt
+
+        # bottom plate: metal5 down to its track
+        set yb $track($r,$bottom)
+        set xb [expr {$cx - 4.3}]
+        rect m5 [expr {$xb - 0.3}] [expr {$yb - 0.3}] [expr {$xb + 0.3}] [expr {$cy - $h}]
+        via via4 $xb $yb
+        lappend reach($r,$bottom) $xb
+    }
+}
+set x_array_end [expr {$x_array + $columns * $pitch_x}]
+set y_array_end [expr {$rows * $pitch_y + $gap_height}]
+
+# ota and cmfb rows above the array, main on the left and replica on the right
+set y_rows [expr {$y_array_end + 6.0}]
+lassign $cell_size(ota) ota_width ota_height
+lassign $cell_size(cmfb) cmfb_width cmfb_height
+set ota_map {
+    g1 {inp inp inn inn outp xp outn xn}
+    g2 {inp outn inn outp outp xp outn xn}
+    gq {inp xn inn xp outp xp outn xn}
+    g3 {inp xp inn xn outp outp outn outn}
+    cmx {inp xp inn xn outp xp outn xn}
+    cmo {inp outp inn outn outp outp outn outn}
+}
+set shared_map {itail itune en en vdd vdd vss vss vcm vcm}
+set cell_rows [list \
+    [list ota {g1 g2 gq g3} {g1 g2}] \
+    [list ota {g1 g2 gq g3} {gq g3}] \
+    [list cmfb {cmx cmo} {cmx cmo}]]
+set slots {{inp rinp} {inn rinn} {xp rxp} {xn rxn} {outp routp} {outn routn} itune en vcm vdd vss}
+set y $y_rows
+set x_rows_end 0
+set buses {}
+foreach cell_row $cell_rows {
+    lassign $cell_row cell main_cells replica_cells
+    lassign $cell_size($cell) width height
+    set slot_y {}
+    set k 0
+    foreach slot $slots {
+        foreach net $slot { dict set slot_y $net [expr {$y + 2.0 + $k * 1.6}] }
+        incr k
+    }
+    set x $x_array
+    set instances {}
+    foreach role $main_cells { lappend instances $role "" $x; set x [expr {$x + $width + 2.0}] }
+    set x [expr {$x + 8.0}]
+    foreach role $replica_cells { lappend instances $role r $x; set x [expr {$x + $width + 2.0}] }
+    set x_rows_end [expr {max($x_rows_end, $x)}]
+    foreach {role prefix x0} $instances {
+        box [at $x0] [at $y] [at $x0] [at $y]
+        getcell $cell child 0 0 parent [at $x0] [at $y]
+        set map [dict merge $shared_map [dict get $ota_map $role]]
+        foreach {port net} $map {
+            if {![info exists cell_spine($cell,$port)]} { continue }
+            if {$net ni {itune en vcm vdd vss}} { set net $prefix$net }
+            set xs [expr {$x0 + $cell_spine($cell,$port)}]
+            set ys [dict get $slot_y $net]
+            via via3 $xs $ys
+            lappend bus_reach($ys,$net) $xs
+        }
+    }
+    set y [expr {$y + $height + 4.0}]
+}
+set y_top $y
+
+# trunks: main and shared nets on the left, replica nets on the right
+set x $trunk_pitch
+foreach net $left_nets { set trunk($net) $x; set x [expr {$x + $trunk_pitch}] }
+set x [expr {max($x_rows_end, $x_array_end) + 6.0}]
+foreach net $right_nets { set trunk($net) $x; set x [expr {$x + $trunk_pitch}] }
+set x_end [expr {$x + 2.0}]
+
+proc run_to_trunk {layer net y xs width} {
+    global trunk trunk_low trunk_high
+    set xt $trunk($net)
+    set x1 [expr {min($xt, [tcl::mathfunc::min {*}$xs])}]
+    set x2 [expr {max($xt, [tcl::mathfunc::max {*}$xs])}]
+    rect $layer [expr {$x1 - 0.3}] [expr {$y - $width / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $width / 2.0}]
+    via via3 $xt $y
+    if {![info exists trunk_low($net)] || $y < $trunk_low($net)} { set trunk_low($net) $y }
+    if {![info exists trunk_high($net)] || $y > $trunk_high($net)} { set trunk_high($net) $y }
+}
+
+foreach key [array names reach] {
+    lassign [split $key ,] g net
+    run_to_trunk m4 $net $track($g,$net) $reach($key) 0.4
+}
+foreach key [array names bus_reach] {
+    lassign [split $key ,] ys net
+    run_to_trunk m4 $net $ys $bus_reach($key) 0.6
+}
+
+set index 1
+foreach net {inp inn outp outn rinp rinn routp routn itune en vcm vdd vss} {
+    set xt $trunk($net)
+    rect m3 [expr {$xt - 0.3}] [expr {$trunk_low($net) - 0.3}] [expr {$xt + 0.3}] [expr {$y_top + 2.0}]
+    label_on metal3 $net [expr {$xt - 0.3}] [expr {$y_top + 1.0}] [expr {$xt + 0.3}] [expr {$y_top + 2.0}] $index
+    incr index
+}
+foreach net {xp xn rxp rxn} {
+    set xt $trunk($net)
+    rect m3 [expr {$xt - 0.3}] [expr {$trunk_low($net) - 0.3}] [expr {$xt + 0.3}] [expr {$trunk_high($net) + 0.3}]
+}
+
+select top cell
+expand
+gds write [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "core.raw.gds"}]
+quit -noprompt

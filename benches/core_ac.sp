@@ -1,0 +1,51 @@
+* drawn core on its extracted netlist, hold voltage searched for f0 = 5 kHz, then Q of the main biquad
+.include build/xschem/bias.spice
+.include build/xschem/vtoi.spice
+
+.param vset=0.5
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+xbias en iref vcm vrefp vrefn iloop vdd 0 bias
+vhold vhold 0 {vset}
+xvtoi vhold en iref itune vdd 0 vtoi
+
+* front end of 10 kohm per side at vcm, adc load of 2 pF per side; replica inputs at vcm
+vinp sp vcm dc 0 ac 0.5
+vinn sn vcm dc 0 ac -0.5
+rsp sp inp 10k
+rsn sn inn 10k
+xcore inp inn outp outn vcm vcm rop ron itune en vcm vdd 0 core
+cadcp outp 0 2p
+cadcn outn 0 2p
+
+.control
+let low = 0.0
+let high = 1.1
+repeat 16
+  let middle = (low + high) / 2
+  alter vhold dc = $&middle
+  ac dec 20 100 100k
+  let phase = 180 / pi * cph(v(outp) - v(outn))
+  meas ac f_try when phase = -90
+  set found = "$&f_try"
+  setplot const
+  destroy all
+  if $found < 5000
+    let low = middle
+  else
+    let high = middle
+  end
+end
+let vhold_v = middle
+print vhold_v
+
+ac dec 100 10 100k
+let gain = mag(v(outp) - v(outn))
+let phase = 180 / pi * cph(v(outp) - v(outn))
+meas ac f0_hz when phase = -90
+meas ac q find gain at = f0_hz
+meas ac dc_gain find gain at = 10
+.endc
+.end
