@@ -261,12 +261,14 @@ cellname create core
 edit
 load core
 
-# capacitor array: 11 x 9 units in common centroid, every group in pairs about the center unit,
+# capacitor array: 13 x 7 units in common centroid, every group in pairs about the center unit,
 # and a ring of dummy units; a unit's top plate goes up and its bottom plate down into the gaps
 set main 18.26
 set replica 18.14
-set columns 13
-set rows 11
+set inner_columns 13
+set inner_rows 7
+set columns [expr {$inner_columns + 2}]
+set rows [expr {$inner_rows + 2}]
 set pitch_x [expr {$main + 1.2 + 1.0}]
 
 # pairs of each group: {name pairs size first-unit twin-unit}, a unit being {top bottom}
@@ -275,9 +277,8 @@ set groups [list \
     [list c2 19 $main {outp outn} {outn outp}] \
     [list rc1 5 $replica {rxp rxn} {rxn rxp}] \
     [list rc2 9 $replica {routp routn} {routn routp}] \
-    [list load 2 $replica {routp vss} {routn vss}] \
-    [list dummy 4 $main {vss vss} {vss vss}]]
-set half 49
+    [list load 2 $replica {routp vss} {routn vss}]]
+set half [expr {($inner_columns * $inner_rows - 1) / 2}]
 foreach group $groups { set used([lindex $group 0]) 0 }
 for {set c 0} {$c < $columns} {incr c} {
     for {set r 0} {$r < $rows} {incr r} { set unit($c,$r) [list vss vss $main] }
@@ -292,15 +293,15 @@ for {set k 0} {$k < $half} {incr k} {
     }
     lassign $best name pairs size first twin
     incr used($name)
-    set i [expr {$k % 11}]
-    set j [expr {$k / 11}]
+    set i [expr {$k % $inner_columns}]
+    set j [expr {$k / $inner_columns}]
     set unit([expr {$i + 1}],[expr {$j + 1}]) [list {*}$first $size]
-    set unit([expr {11 - $i}],[expr {9 - $j}]) [list {*}$twin $size]
+    set unit([expr {$inner_columns - $i}],[expr {$inner_rows - $j}]) [list {*}$twin $size]
 }
-set unit(6,5) [list routp routn $replica]
+set unit([expr {$columns / 2}],[expr {$rows / 2}]) [list routp routn $replica]
 
-# tracks of each gap; gap r lies under row r
-set order {xp xn outp outn vss rxp rxn routp routn}
+# tracks of each gap, gap r lying under row r; vss shields each pair of nets from the next
+set order {xp xn vss outp outn vss rxp rxn vss routp routn}
 set most 0
 for {set g 0} {$g <= $rows} {incr g} {
     set nets {}
@@ -308,16 +309,14 @@ for {set g 0} {$g <= $rows} {incr g} {
         if {$g > 0} { lappend nets [lindex $unit($c,[expr {$g - 1}]) 0] }
         if {$g < $rows} { lappend nets [lindex $unit($c,$g) 1] }
     }
-    set gap_nets($g) [order_nets [lsort -unique $nets] $order]
+    set gap_nets($g) {}
+    foreach net $order {
+        if {$net in $nets || $net eq "vss"} { lappend gap_nets($g) $net }
+    }
     set most [expr {max($most, [llength $gap_nets($g)])}]
 }
 set gap_height [expr {1.0 + ($most - 1) * 1.0 + 1.8}]
 set pitch_y [expr {$main + 1.2 + $gap_height}]
-
-set left_nets {inp inn xp xn outp outn itune en vcm vdd vss}
-set right_nets {rinp rinn rxp rxn routp routn}
-set trunk_pitch 2.0
-set x_array [expr {[llength $left_nets] * $trunk_pitch + 6.0}]
 
 proc cap_unit {cx cy size} {
     set h [expr {$size / 2.0}]
@@ -327,12 +326,44 @@ proc cap_unit {cx cy size} {
     rect mimcc [expr {$cx - $h + 0.2}] [expr {$cy - $h + 0.2}] [expr {$cx + $h - 0.2}] [expr {$cy + $h - 0.2}]
 }
 
+# ota and cmfb rows: each function's two main units and its replica unit share a row
+set ota_map {
+    g1 {inp inp inn inn outp xp outn xn}
+    g2 {inp outn inn outp outp xp outn xn}
+    gq {inp xn inn xp outp xp outn xn}
+    g3 {inp xp inn xn outp outp outn outn}
+    cmx {inp xp inn xn outp xp outn xn}
+    cmo {inp outp inn outn outp outp outn outn}
+}
+set shared_map {itail itune en en vdd vdd vss vss vcm vcm}
+set cell_rows [list \
+    [list ota {g1 g1} {g1}] \
+    [list ota {g2 g2} {g2}] \
+    [list ota {gq gq} {gq}] \
+    [list ota {g3 g3} {g3}] \
+    [list cmfb {cmx} {cmx}] \
+    [list cmfb {cmo} {cmo}]]
+set slots {{inp rinp} {inn rinn} {xp rxp} {xn rxn} {outp routp} {outn routn} itune en vcm vdd vss}
+
+set left_nets {inp inn xp xn outp outn itune en vcm vdd vss}
+set right_nets {rinp rinn rxp rxn routp routn}
+set trunk_pitch 2.0
+set x_rows [expr {[llength $left_nets] * $trunk_pitch + 6.0}]
+set rows_width 0
+foreach cell_row $cell_rows {
+    lassign $cell_row cell main_cells replica_cells
+    set count [expr {[llength $main_cells] + [llength $replica_cells]}]
+    set rows_width [expr {max($rows_width, $count * ([lindex $cell_size($cell) 0] + 2.0) + 8.0)}]
+}
+set x_array [expr {$x_rows + max(0, ($rows_width - $columns * $pitch_x) / 2.0)}]
+
 for {set g 0} {$g <= $rows} {incr g} {
     set y [expr {$g * $pitch_y + 1.0}]
     foreach net $gap_nets($g) {
         set track($g,$net) $y
         set y [expr {$y + 1.0}]
     }
+    set reach($g,vss) [expr {$x_array + 1.0}]
 }
 
 for {set c 0} {$c < $columns} {incr c} {
@@ -363,27 +394,8 @@ for {set c 0} {$c < $columns} {incr c} {
 set x_array_end [expr {$x_array + $columns * $pitch_x}]
 set y_array_end [expr {$rows * $pitch_y + $gap_height}]
 
-# ota and cmfb rows above the array, main on the left and replica on the right
-set y_rows [expr {$y_array_end + 6.0}]
-lassign $cell_size(ota) ota_width ota_height
-lassign $cell_size(cmfb) cmfb_width cmfb_height
-set ota_map {
-    g1 {inp inp inn inn outp xp outn xn}
-    g2 {inp outn inn outp outp xp outn xn}
-    gq {inp xn inn xp outp xp outn xn}
-    g3 {inp xp inn xn outp outp outn outn}
-    cmx {inp xp inn xn outp xp outn xn}
-    cmo {inp outp inn outn outp outp outn outn}
-}
-set shared_map {itail itune en en vdd vdd vss vss vcm vcm}
-set cell_rows [list \
-    [list ota {g1 g2 gq g3} {g1 g2}] \
-    [list ota {g1 g2 gq g3} {gq g3}] \
-    [list cmfb {cmx cmo} {cmx cmo}]]
-set slots {{inp rinp} {inn rinn} {xp rxp} {xn rxn} {outp routp} {outn routn} itune en vcm vdd vss}
-set y $y_rows
+set y [expr {$y_array_end + 6.0}]
 set x_rows_end 0
-set buses {}
 foreach cell_row $cell_rows {
     lassign $cell_row cell main_cells replica_cells
     lassign $cell_size($cell) width height
@@ -393,7 +405,7 @@ foreach cell_row $cell_rows {
         foreach net $slot { dict set slot_y $net [expr {$y + 2.0 + $k * 1.6}] }
         incr k
     }
-    set x $x_array
+    set x $x_rows
     set instances {}
     foreach role $main_cells { lappend instances $role "" $x; set x [expr {$x + $width + 2.0}] }
     set x [expr {$x + 8.0}]
@@ -419,9 +431,8 @@ set y_top $y
 # trunks: main and shared nets on the left, replica nets on the right
 set x $trunk_pitch
 foreach net $left_nets { set trunk($net) $x; set x [expr {$x + $trunk_pitch}] }
-set x [expr {max($x_rows_end, $x_array_end) + 6.0}]
+set x [expr {max($x_rows_end, $x_array_end) + 4.0}]
 foreach net $right_nets { set trunk($net) $x; set x [expr {$x + $trunk_pitch}] }
-set x_end [expr {$x + 2.0}]
 
 proc run_to_trunk {layer net y xs width} {
     global trunk trunk_low trunk_high
