@@ -1,4 +1,4 @@
-* drawn core on its extracted netlist, hold voltage searched for f0 = 5 kHz, then Q of the main biquad
+* drawn core on its extracted netlist, hold voltage searched for f0 = 5 kHz, then Q of the main biquad and the replica's f0 against the main's
 .include build/xschem/bias.spice
 .include build/xschem/vtoi.spice
 
@@ -11,12 +11,18 @@ xbias en iref vcm vrefp vrefn iloop vdd 0 bias
 vhold vhold 0 {vset}
 xvtoi vhold en iref itune vdd 0 vtoi
 
-* front end of 10 kohm per side at vcm, adc load of 2 pF per side; replica inputs at vcm
+* front end of 10 kohm per side at vcm, adc load of 2 pF per side
 vinp sp vcm dc 0 ac 0.5
 vinn sn vcm dc 0 ac -0.5
 rsp sp inp 10k
 rsn sn inn 10k
-xcore inp inn outp outn vcm vcm rop ron itune en vcm vdd 0 core
+xcore inp inn outp outn rinp rinn rop ron itune en vcm vdd 0 core
+
+* replica driven the same way, to compare its f0 with the main's at one tuning current
+vrinp rsp vcm dc 0 ac 0.5
+vrinn rsn vcm dc 0 ac -0.5
+rrsp rsp rinp 10k
+rrsn rsn rinn 10k
 cadcp outp 0 2p
 cadcn outn 0 2p
 
@@ -47,5 +53,9 @@ let phase = 180 / pi * cph(v(outp) - v(outn))
 meas ac f0_hz when phase = -90
 meas ac q find gain at = f0_hz
 meas ac dc_gain find gain at = 10
+let replica_phase = 180 / pi * cph(v(rop) - v(ron))
+meas ac f0_replica_hz when replica_phase = -90
+let replica_ratio = f0_replica_hz / f0_hz
+print replica_ratio
 .endc
 .end

@@ -73,7 +73,7 @@ proc tie {kind x y h net up} {
 }
 
 # rhigh as series segments of the schematic's length, joined by metal1 at alternate ends;
-# both ends come out on the left, the first through a metal1 tail under the others
+# both ends come out on the left, the first through a metal1 tail beside the others
 proc rhigh {x y w l segments first last up} {
     set gap 0.8
     set xl [expr {$x + 1.4}]
@@ -255,7 +255,6 @@ build_cell cmfb {inp inn outp outn vcm ctl itail en vdd vss} {
     {dp vdd vdd vdd 1 4} {tie vdd}
 } {}
 
-
 # top cell
 cellname create core
 edit
@@ -300,22 +299,16 @@ for {set k 0} {$k < $half} {incr k} {
 }
 set unit([expr {$columns / 2}],[expr {$rows / 2}]) [list routp routn $replica]
 
-# tracks of each gap, gap r lying under row r; vss shields each pair of nets from the next
-set order {xp xn vss outp outn vss rxp rxn vss routp routn}
-set most 0
-for {set g 0} {$g <= $rows} {incr g} {
-    set nets {}
-    for {set c 0} {$c < $columns} {incr c} {
-        if {$g > 0} { lappend nets [lindex $unit($c,[expr {$g - 1}]) 0] }
-        if {$g < $rows} { lappend nets [lindex $unit($c,$g) 1] }
-    }
-    set gap_nets($g) {}
-    foreach net $order {
-        if {$net in $nets || $net eq "vss"} { lappend gap_nets($g) $net }
-    }
-    set most [expr {max($most, [llength $gap_nets($g)])}]
+# every gap carries every net across the whole array, each pair between vss shields, and
+# a net has as many tracks as it has half-units of the replica's c1 (rounded), so that its
+# wiring scales with its capacitance and the replica's f0 and the main's Q keep their ratios
+set copies {xp 2 xn 2 outp 4 outn 4 rxp 1 rxn 1 routp 2 routn 2}
+set gap_nets {vss}
+foreach {p n} {xp xn outp outn rxp rxn routp routn} {
+    for {set k 0} {$k < [dict get $copies $p]} {incr k} { lappend gap_nets $p $n vss }
 }
-set gap_height [expr {1.0 + ($most - 1) * 1.0 + 1.8}]
+set track_pitch 1.0
+set gap_height [expr {1.0 + ([llength $gap_nets] - 1) * $track_pitch + 1.8}]
 set pitch_y [expr {$main + 1.2 + $gap_height}]
 
 proc cap_unit {cx cy size} {
@@ -359,11 +352,18 @@ set x_array [expr {$x_rows + max(0, ($rows_width - $columns * $pitch_x) / 2.0)}]
 
 for {set g 0} {$g <= $rows} {incr g} {
     set y [expr {$g * $pitch_y + 1.0}]
-    foreach net $gap_nets($g) {
-        set track($g,$net) $y
-        set y [expr {$y + 1.0}]
+    foreach net $gap_nets {
+        lappend track($g,$net) $y
+        set y [expr {$y + $track_pitch}]
     }
-    set reach($g,vss) [expr {$x_array + 1.0}]
+}
+
+# a unit's plates reach the nearest vss track, or the copy of their net that the column picks
+proc pick {g net column side} {
+    global track
+    if {$net eq "vss"} { return [lindex $track($g,vss) [expr {$side eq "top" ? 0 : "end"}]] }
+    set choices $track($g,$net)
+    return [lindex $choices [expr {$column % [llength $choices]}]]
 }
 
 for {set c 0} {$c < $columns} {incr c} {
@@ -375,20 +375,18 @@ for {set c 0} {$c < $columns} {incr c} {
         set h [expr {$size / 2.0}]
 
         # top plate: topmetal1 up to its track, topvia1 and via4 down to metal4
-        set yt $track([expr {$r + 1}],$top)
+        set yt [pick [expr {$r + 1}] $top $c top]
         set xt [expr {$cx + 3.82}]
         rect m6 [expr {$xt - 0.82}] [expr {$cy + $h - 0.2}] [expr {$xt + 0.82}] [expr {$yt + 0.8}]
         rect m5 [expr {$xt - 0.4}] [expr {$yt - 0.4}] [expr {$xt + 0.4}] [expr {$yt + 0.4}]
         via via5 $xt $yt 0.31
         via via4 $xt $yt
-        lappend reach([expr {$r + 1}],$top) $xt
 
         # bottom plate: metal5 down to its track
-        set yb $track($r,$bottom)
+        set yb [pick $r $bottom $c bottom]
         set xb [expr {$cx - 4.3}]
         rect m5 [expr {$xb - 0.3}] [expr {$yb - 0.3}] [expr {$xb + 0.3}] [expr {$cy - $h}]
         via via4 $xb $yb
-        lappend reach($r,$bottom) $xb
     }
 }
 set x_array_end [expr {$x_array + $columns * $pitch_x}]
@@ -445,9 +443,9 @@ proc run_to_trunk {layer net y xs width} {
     if {![info exists trunk_high($net)] || $y > $trunk_high($net)} { set trunk_high($net) $y }
 }
 
-foreach key [array names reach] {
+foreach key [array names track] {
     lassign [split $key ,] g net
-    run_to_trunk m4 $net $track($g,$net) $reach($key) 0.4
+    foreach y $track($key) { run_to_trunk m4 $net $y [list $x_array $x_array_end] 0.2 }
 }
 foreach key [array names bus_reach] {
     lassign [split $key ,] ys net

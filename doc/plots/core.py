@@ -8,7 +8,7 @@ import sys
 import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-WIDTH = 1400
+WIDTH = 800
 
 
 def main(gds, png):
@@ -20,7 +20,7 @@ def main(gds, png):
     box = view.active_cellview().cell.dbbox().enlarged(5, 5)
     view.zoom_box(box)
     height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(png, WIDTH, height, 0, 2, 0, box, False)
+    view.save_image_with_options(png, WIDTH, height, 0, 1, 0, box, False)
     print(f"{png}: {WIDTH} x {height} pixels")
 
 
