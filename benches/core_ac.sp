@@ -1,4 +1,4 @@
-* drawn core on its extracted netlist, hold voltage searched for f0 = 5 kHz, then Q of the main biquad and the replica's f0 against the main's
+* drawn core on its extracted netlist, hold voltage searched for f0 = 5 kHz, then Q and output noise of the main biquad and the replica's f0 against the main's
 .include build/xschem/bias.spice
 .include build/xschem/vtoi.spice
 
@@ -57,5 +57,10 @@ let replica_phase = 180 / pi * cph(v(rop) - v(ron))
 meas ac f0_replica_hz when replica_phase = -90
 let replica_ratio = f0_replica_hz / f0_hz
 print replica_ratio
+
+noise v(outp, outn) vinp dec 50 10 5k
+setplot noise2
+let noise_uvrms = onoise_total * 1e6
+print noise_uvrms
 .endc
 .end

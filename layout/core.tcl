@@ -72,31 +72,30 @@ proc tie {kind x y h net up} {
     return [expr {$x + 0.6}]
 }
 
-# rhigh as series segments of the schematic's length, joined by metal1 at alternate ends;
-# both ends come out on the left, the first through a metal1 tail beside the others
+# rhigh as one meander of the schematic's segments (l each, b + 1 of them) with square bends;
+# both heads are on the left, the first leaving on a metal1 tail beside the bends
 proc rhigh {x y w l segments first last up} {
     set gap 0.8
-    set xl [expr {$x + 1.4}]
+    set xl [expr {$x + 1.4 + $w}]
     set xr [expr {$xl + $l}]
     for {set i 0} {$i < $segments} {incr i} {
         set y1 [expr {$y + $i * ($w + $gap)}]
-        set y2 [expr {$y1 + $w}]
-        rect poly [expr {$xl - 0.43}] $y1 [expr {$xr + 0.43}] $y2
-        rect xres $xl $y1 $xr $y2
-        rect m1 [expr {$xl - 0.41}] [expr {$y1 + 0.02}] [expr {$xl - 0.15}] [expr {$y2 - 0.02}]
-        rect pc [expr {$xl - 0.36}] [expr {$y1 + 0.07}] [expr {$xl - 0.20}] [expr {$y2 - 0.07}]
-        rect m1 [expr {$xr + 0.15}] [expr {$y1 + 0.02}] [expr {$xr + 0.41}] [expr {$y2 - 0.02}]
-        rect pc [expr {$xr + 0.20}] [expr {$y1 + 0.07}] [expr {$xr + 0.36}] [expr {$y2 - 0.07}]
-        if {$i > 0} {
-            if {$i % 2} { set xj [expr {$xr + 0.15}] } else { set xj [expr {$xl - 0.41}] }
-            rect m1 $xj [expr {$y1 - $gap - 0.1}] [expr {$xj + 0.26}] [expr {$y1 + 0.1}]
+        rect xres $xl $y1 $xr [expr {$y1 + $w}]
+        if {$i < $segments - 1} {
+            set y2 [expr {$y1 + 2 * $w + $gap}]
+            if {$i % 2} { rect xres [expr {$xl - $w}] $y1 $xl $y2 } else { rect xres $xr $y1 [expr {$xr + $w}] $y2 }
         }
     }
-    rect m1 [expr {$x + 0.07}] [expr {$y + 0.02}] [expr {$xl - 0.15}] [expr {$y + $w - 0.02}]
     set top [expr {$y + $segments * ($w + $gap) - $gap}]
+    foreach y1 [list $y [expr {$top - $w}]] {
+        rect poly [expr {$xl - 0.43}] $y1 $xl [expr {$y1 + $w}]
+        rect m1 [expr {$xl - 0.41}] [expr {$y1 + 0.02}] [expr {$xl - 0.15}] [expr {$y1 + $w - 0.02}]
+        rect pc [expr {$xl - 0.36}] [expr {$y1 + 0.07}] [expr {$xl - 0.20}] [expr {$y1 + $w - 0.07}]
+    }
+    rect m1 [expr {$x + 0.07}] [expr {$y + 0.02}] [expr {$xl - 0.15}] [expr {$y + $w - 0.02}]
     stub $up $first [expr {$x + 0.15}] [expr {$y + $w - 0.02}]
     stub $up $last [expr {$xl - 0.28}] [expr {$top - 0.02}]
-    return [list [expr {$xr + 1.0}] $top]
+    return [list [expr {$xr + $w + 1.0}] $top]
 }
 
 # nets that a row brings to its gate channel or to its source and drain channel
