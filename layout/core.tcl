@@ -298,17 +298,22 @@ for {set k 0} {$k < $half} {incr k} {
 }
 set unit([expr {$columns / 2}],[expr {$rows / 2}]) [list routp routn $replica]
 
-# every gap carries every net across the whole array, each pair between vss shields, and
-# a net has as many tracks as it has half-units of the replica's c1 (rounded), so that its
-# wiring scales with its capacitance and the replica's f0 and the main's Q keep their ratios
+# every gap between two rows of live units carries every net across the whole array, each
+# track between vss shields, and a net has as many tracks as it has half-units of the
+# replica's c1 (rounded), so that its wiring scales with its capacitance and the replica's f0
+# and the main's Q keep their ratios; the outer gaps serve the ring alone
 set copies {xp 2 xn 2 outp 4 outn 4 rxp 1 rxn 1 routp 2 routn 2}
-set gap_nets {vss}
+set inner_nets {vss}
 foreach {p n} {xp xn outp outn rxp rxn routp routn} {
-    for {set k 0} {$k < [dict get $copies $p]} {incr k} { lappend gap_nets $p $n vss }
+    for {set k 0} {$k < [dict get $copies $p]} {incr k} { lappend inner_nets $p vss $n vss }
 }
 set track_pitch 1.0
-set gap_height [expr {1.0 + ([llength $gap_nets] - 1) * $track_pitch + 1.8}]
-set pitch_y [expr {$main + 1.2 + $gap_height}]
+set y 0
+for {set g 0} {$g <= $rows} {incr g} {
+    set gap_nets($g) [expr {$g == 0 || $g == $rows ? "vss" : $inner_nets}]
+    set gap_bottom($g) $y
+    set y [expr {$y + 1.0 + ([llength $gap_nets($g)] - 1) * $track_pitch + 1.8 + $main + 1.2}]
+}
 
 proc cap_unit {cx cy size} {
     set h [expr {$size / 2.0}]
@@ -350,8 +355,8 @@ foreach cell_row $cell_rows {
 set x_array [expr {$x_rows + max(0, ($rows_width - $columns * $pitch_x) / 2.0)}]
 
 for {set g 0} {$g <= $rows} {incr g} {
-    set y [expr {$g * $pitch_y + 1.0}]
-    foreach net $gap_nets {
+    set y [expr {$gap_bottom($g) + 1.0}]
+    foreach net $gap_nets($g) {
         lappend track($g,$net) $y
         set y [expr {$y + $track_pitch}]
     }
@@ -369,7 +374,7 @@ for {set c 0} {$c < $columns} {incr c} {
     for {set r 0} {$r < $rows} {incr r} {
         lassign $unit($c,$r) top bottom size
         set cx [expr {$x_array + $c * $pitch_x + $pitch_x / 2.0}]
-        set cy [expr {$r * $pitch_y + $gap_height + ($main + 1.2) / 2.0}]
+        set cy [expr {$gap_bottom([expr {$r + 1}]) - ($main + 1.2) / 2.0}]
         cap_unit $cx $cy $size
         set h [expr {$size / 2.0}]
 
@@ -389,7 +394,7 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 set x_array_end [expr {$x_array + $columns * $pitch_x}]
-set y_array_end [expr {$rows * $pitch_y + $gap_height}]
+set y_array_end [expr {$gap_bottom($rows) + 2.8}]
 
 set y [expr {$y_array_end + 6.0}]
 set x_rows_end 0
