@@ -95,3 +95,6 @@ build/layout/core.spice: spice/core.sp spice/biquad.sp spice/replica.sp build/xs
 
 core-plot: build/layout/core.gds
 	$(PYTHON_EXE) doc/plots/core.py $< doc/plots/core.png
+
+# signoff/core.toml judges the drawn core, so the sign-off run needs it built
+test: layout
