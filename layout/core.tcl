@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# writes $env(CORE_GDS) (default build/layout/core.raw.gds); layout/fixup.py adds the rhigh implants after it
+# writes $env(CORE_GDS), or core.raw.gds in the working folder; layout/fixup.py then adds the rhigh implants
 
 drc off
 snap internal
