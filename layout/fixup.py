@@ -16,7 +16,7 @@ def fix(layout):
     """Cover every poly resistor, heads included, by 0.18 um with nSD and EXTBlock, as Magic does with pSD."""
     grow = round(0.18 / layout.dbu)
     merge = round(0.155 / layout.dbu)
-    added = 0
+    cells = 0
     for cell in layout.each_cell():
         marker = db.Region(cell.shapes(layout.layer(*POLYRES)))
         if marker.is_empty():
@@ -26,18 +26,18 @@ def fix(layout):
         cover = bodies.sized(grow).sized(merge).sized(-merge)
         for layer in (NSD, EXTBLOCK):
             cell.shapes(layout.layer(*layer)).insert(cover)
-        added += bodies.count()
-    return added
+        cells += 1
+    return cells
 
 
 def main(source, target):
     layout = db.Layout()
     layout.read(source)
-    added = fix(layout)
-    if added == 0:
+    cells = fix(layout)
+    if cells == 0:
         sys.exit(f"{source}: no poly resistor found")
     layout.write(target)
-    print(f"{target}: nSD and EXTBlock over {added} poly resistors")
+    print(f"{target}: nSD and EXTBlock added in {cells} of {layout.cells()} cells")
 
 
 if __name__ == "__main__":
