@@ -223,7 +223,7 @@ proc build_cell {name ports nrow prow resistor} {
     set cell_size($name) [list $width $height]
 }
 
-# unit ota, sizes exactly those of xschem/ota.sch; dummies at both row ends, a tie beside every device
+# unit ota, sizes exactly those of xschem/ota.sch; dummies at both ends of every row and well, a tie beside every device
 build_cell ota {inp inn outp outn itail en vdd vss} {
     {tie vss} {dn vss vss vss 4 4} {tie vss}
     {M8 sinkn itail vss 4 16} {tie vss} {M10 outn vcas sinkn 4 4} {tie vss}
@@ -232,8 +232,8 @@ build_cell ota {inp inn outp outn itail en vdd vss} {
     {M11 outp vcas sinkp 4 4} {tie vss} {M9 sinkp itail vss 4 16} {tie vss}
     {dn vss vss vss 4 4} {tie vss}
 } {
-    {tie s1} {M1 outn inp s1 2 8} {tie s1} {well}
-    {tie s2} {M2 outp inn s2 2 8} {tie s2} {well}
+    {tie s1} {dp s1 s1 s1 2 8} {tie s1} {M1 outn inp s1 2 8} {tie s1} {well}
+    {tie s2} {M2 outp inn s2 2 8} {tie s2} {dp s2 s2 s2 2 8} {tie s2} {well}
     {tie vdd} {dp vdd vdd vdd 4 4} {tie vdd} {M3 s1 ptail vdd 4 8} {tie vdd} {M4 s2 ptail vdd 4 8} {tie vdd}
     {M5 ptail ptail vdd 4 8} {tie vdd} {M12 vcas ptail vdd 4 8} {tie vdd} {M16 ptail en vdd 0.5 1} {tie vdd}
     {dp vdd vdd vdd 4 4} {tie vdd}
