@@ -108,20 +108,20 @@ The 24 mismatch locks took 5.5 min to 8.1 min each, the three that stopped inclu
 
 ## Layout
 
-The core (main and replica biquads, spice/core.sp) is drawn in Magic from the kit's layers by layout/core.tcl, and `make layout` writes build/layout/core.gds, adding the nSD and EXTBlock that Magic leaves out of an rhigh (layout/fixup.py). Each of four rows holds one function's two main OTAs and its replica OTA, two more rows hold the main and replica CMFB cells side by side, and every device row ends in dummies. The 91 capacitor units of both filters share one 13 x 7 common-centroid array inside a ring of dummy units. Each array net runs across the whole array with tracks in proportion to its capacitance, so the wiring adds about the same fraction to the main's and the replica's capacitors (failure note "Replica slower than the main after extraction"). signoff/core.toml holds the drawn core to the kit's DRC deck, LVS against the schematic without its estimated wire loads, and q_core on the extracted netlist (benches/core_ac.sp). The plot below is made by doc/plots/core.py (`make core-plot`).
+The core (main and replica biquads, spice/core.sp) is drawn in Magic from the kit's layers by layout/core.tcl, and `make layout` writes build/layout/core.gds, adding the nSD and EXTBlock that Magic leaves out of an rhigh (layout/fixup.py). Each of four rows holds one function's two main OTAs and its replica OTA, two more rows hold the main and replica CMFB cells side by side, and every device row and well ends in dummies. The 91 capacitor units of both filters share one 13 x 7 common-centroid array inside a ring of dummy units. Each array net runs across the whole array with tracks in proportion to its capacitance, so the wiring adds about the same fraction to the main's and the replica's capacitors (failure note "Replica slower than the main after extraction"). signoff/core.toml holds the drawn core to the kit's DRC deck, LVS against the schematic without its estimated wire loads, and q_core on the extracted netlist (benches/core_ac.sp). The plot below is made by doc/plots/core.py (`make core-plot`).
 
 | Figure (core_ac bench) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| main Q at its 5 kHz tuning point | 0.7123 | 0.7119 | 0.7155 | extracted layout |
+| main Q at its 5 kHz tuning point | 0.7109 | 0.7095 | 0.7146 | extracted layout |
 | main Q at its 5 kHz tuning point | 0.7036 | 0.6994 | 0.7025 | schematic without wire loads |
-| replica f0 over main f0 at one tuning current | 1.0093 | 1.0131 | 1.0114 | extracted layout |
+| replica f0 over main f0 at one tuning current | 1.0093 | 1.0130 | 1.0113 | extracted layout |
 | replica f0 over main f0 at one tuning current | 1.0122 | 1.0113 | 1.0147 | schematic without wire loads |
-| VHOLD for 5 kHz | 0.756 V | 0.920 V | 0.539 V | extracted layout |
+| VHOLD for 5 kHz | 0.755 V | 0.918 V | 0.537 V | extracted layout |
 | VHOLD for 5 kHz | 0.698 V | 0.851 V | 0.454 V | schematic without wire loads |
-| output noise, 10 Hz to 5 kHz | 73.0 uVrms | 117.3 uVrms | 61.8 uVrms | extracted layout, from .noise |
+| output noise, 10 Hz to 5 kHz | 72.9 uVrms | 116.9 uVrms | 61.8 uVrms | extracted layout, from .noise |
 | output noise, 10 Hz to 5 kHz | 68.7 uVrms | 102.6 uVrms | 61.1 uVrms | schematic without wire loads, from .noise |
 
-The extracted figures come from `signoff run signoff/core.toml` on commit ae60e41, the schematic ones from `signoff sim signoff/core.toml core_ac --schematic` on the same circuit, both outside CI. That run found DRC and LVS clean (371 devices), 21.2 pF of extracted wiring and 386,700 um2 of area, and LVS caught the planted layout fault (a replica C2 unit shorted). The wiring is why the tuning current, and with it VHOLD and the output noise, are higher than on the schematic. Only q_core is a row here; the noise row of the specification is judged by the ac bench, which still simulates the schematic.
+The extracted figures come from `signoff run signoff/core.toml` on commit a9ebc22, the schematic ones from `signoff sim signoff/core.toml core_ac --schematic` on the same circuit, both outside CI. That run found DRC and LVS clean (371 devices), 21.4 pF of extracted wiring and 389,000 um2 of area, and LVS caught the planted layout fault (a replica C2 unit shorted). The wiring raises the tuning current that 5 kHz needs, and with it VHOLD and the output noise. Only q_core is a row here; the noise row of the specification is judged by the ac bench, which still simulates the schematic.
 
 ![The drawn core: capacitor array below, OTA rows and CMFB rows above, main trunks on the left and replica trunks on the right](doc/plots/core.png)
 
