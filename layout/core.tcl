@@ -299,9 +299,9 @@ for {set k 0} {$k < $half} {incr k} {
 set unit([expr {$columns / 2}],[expr {$rows / 2}]) [list routp routn $replica]
 
 # every gap between two rows of live units carries every net across the whole array, each
-# track between vss shields, and a net has as many tracks as it has half-units of the
-# replica's c1 (rounded), so that its wiring scales with its capacitance and the replica's f0
-# and the main's Q keep their ratios; the outer gaps serve the ring alone
+# track between vss shields and one track for every ten units on the net (rounded), so that
+# the wiring scales with the capacitance and the replica's f0 keeps its ratio to the main's;
+# the outer gaps serve the ring alone
 set copies {xp 2 xn 2 outp 4 outn 4 rxp 1 rxn 1 routp 2 routn 2}
 set inner_nets {vss}
 foreach {p n} {xp xn outp outn rxp rxn routp routn} {
