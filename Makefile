@@ -3,6 +3,7 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 VENV := build/venv
 
 # post scripts and tests run on the project's own python packages
@@ -14,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: lock
 
-build: netlist rtl $(VENV)/installed
+build: netlist rtl gates $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -59,6 +60,36 @@ rtl-test: build/rtl/tb_sequencer.vvp
 	vvp -n $< | tee build/rtl/tb_sequencer.log
 	@grep -qx 'failures = 0' build/rtl/tb_sequencer.log
 	@grep -qx 'unknown_outputs = 0' build/rtl/tb_sequencer.log
+
+# sequencer as kit standard cells at transistor level, for the power-down bench
+.PHONY: gates gates-test
+
+gates: build/gates/sequencer.spice
+
+# abc hangs under a long TMPDIR
+build/gates/sequencer.json build/gates/sequencer.v &: rtl/sequencer.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	GATES_DIR=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/synth.log -c rtl/synth.tcl
+
+build/gates/sequencer.spice: build/gates/sequencer.json rtl/spice_netlist.py
+	python3 rtl/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# the rtl's testbench around the gate netlist and the kit's cell models
+# the netlist lost the rtl's parameters, so it gets them back with the rtl's defaults, and a testbench
+# that sets other values fails its checks
+build/gates/sequencer_parameters.v: build/gates/sequencer.v rtl/sequencer.sv
+	sed "s/^module sequencer(/module sequencer #($$(grep -o 'parameter int [A-Z_]* *= *[0-9]*' rtl/sequencer.sv | paste -sd, -)) (/" $< > $@
+	@grep -q '^module sequencer #(parameter' $@ || { echo "$@: no parameters"; rm -f $@; exit 1; }
+
+# icarus warns about every edge path with ifnone in the kit's specify blocks, which it ignores
+build/gates/tb_sequencer.vvp: build/gates/sequencer_parameters.v rtl/tb_sequencer.sv
+	iverilog -g2012 -s tb_sequencer -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
+		rtl/tb_sequencer.sv 2> $(@D)/iverilog.log || { cat $(@D)/iverilog.log; exit 1; }
+
+gates-test: build/gates/tb_sequencer.vvp
+	vvp -n $< | tee build/gates/tb_sequencer.log
+	@grep -qx 'failures = 0' build/gates/tb_sequencer.log
+	@grep -qx 'unknown_outputs = 0' build/gates/tb_sequencer.log
 
 # VHOLD against time at the three corners, from the records of the last full sign-off run
 plots: $(VENV)/installed

@@ -34,6 +34,8 @@ At PD the copy stops after the transfer of its last sample, C_int is isolated wh
 | LOCK_CYCLES | 64 | 12.8 ms |
 | WAKE_CYCLES | 8 | 1.6 ms |
 
+In simulation the sequencer sits between the kit cells of its wrapper (spice/logic.sp), which are at transistor level in every bench. The powerdown bench runs the sequencer itself as kit standard cells at transistor level too, synthesised from the RTL by Yosys (`make gates`), so that pd_current includes the leakage of its flip-flops and gates. The lock, wake and hd3 benches keep the RTL through d_cosim, because the gate-level sequencer at transistor level costs more CPU than the whole analog circuit in their long transients and makes ngspice's stops at clock edges more frequent (failure note "Power-down bench with the gate-level sequencer stopped at tt and slow").
+
 ## Results
 
 Every figure below comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them); nothing is drawn or extracted yet, and the model is not written yet. They were made by `signoff run signoff/filter.toml` inside .ci/run on a clean clone of commit 5673834 on 2026-12-22 (8 cores, 2230 s for the whole of .ci/run), whose verdict was SIGNOFF OPEN: every miss is on the list in signoff/pending. The lock, wake, ac, cmfb, startup and powerdown figures are the same, run for run, as those of a first CI run of f181544, which differed only in the hd3 deck's step limit (see below).
@@ -49,7 +51,7 @@ Every figure below comes from the schematic (xschem leaf cells netlisted with ju
 | hd3 | -40 dBc | -53.7 dBc, -71.2 dBc, -45.8 dBc | tt, slow, fast | schematic | CI run of 5673834 |
 | noise | 80 uVrms | 68.8 uVrms | tt | schematic, from .noise | CI run of 5673834 |
 | power | 6 uW | 4.00 uW | tt | schematic | CI run of 5673834 |
-| pd_current | 200 nA | 90.9 nA (29.0 nA analog, 61.9 nA digital supply), without the flip-flops' leakage | fast | schematic, sequencer as RTL | CI run of 5673834 |
+| pd_current | 200 nA | not met: 586.5 nA (29.0 nA analog, 557.5 nA digital supply); 24.9 nA at tt and 6.5 nA at slow | fast | schematic, sequencer as kit cells at transistor level | `signoff sim` of the powerdown bench outside CI, not a CI run |
 | cmfb_stability | 45 deg | 70.4 deg (least of 24 loops and currents) | tt, slow, fast | schematic | CI run of 5673834 |
 | loop_stability | 20% | 0.0084%, 0.0061%, 0.023% | tt, slow, fast | schematic | CI run of 5673834 |
 | startup | 100 us | 52.5 us (slowest of 9) | tt, slow, fast | schematic | CI run of 5673834 |
@@ -108,13 +110,14 @@ The 24 mismatch locks took 5.5 min to 8.1 min each, the three that stopped inclu
 
 ## Tools and set-up
 
-The project needs the sign-off command `signoff`, which holds every figure to the specification's limits (signoff/filter.limits.toml, an exact copy of the locked file) and prints its verdict on its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, xschem, the IHP SG13G2 kit under $PDK_ROOT, and Python 3; `make` puts numpy, pytest and matplotlib (requirements.txt) in a venv under build/.
+The project needs the sign-off command `signoff`, which holds every figure to the specification's limits (signoff/filter.limits.toml, an exact copy of the locked file) and prints its verdict on its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Yosys with read_slang built in, the IHP SG13G2 kit under $PDK_ROOT, and Python 3; `make` puts numpy, pytest and matplotlib (requirements.txt) in a venv under build/.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem cells and compiles the sequencer, then runs the whole circuit at typical from reset through lock and prints f0, Q and power (the lock bench at tt) |
 | `make test` | the unit tests (pytest), then `signoff run` on every configuration in signoff/, then the list of open items |
 | `make plots` | redraws doc/plots/vhold.png from the lock records of the last `make test` |
+| `make gates-test` | runs the sequencer's testbench in Icarus around the gate-level netlist and the kit's cell models |
 | `make wake-rail` | the wake-ups from either rail at slow and fast (signoff/records/wake_rail.toml), too long for CI; their results are recorded below |
 
 CI (.ci/run) installs what it uses and runs `make test`.
@@ -140,7 +143,7 @@ CLK must run whenever PD is low, and for five rising edges after PD rises: two p
 |---|---|
 | xschem/ | leaf cells: ota, cmfb, bias, vtoi, chopper, commutator, loop_ota, hold |
 | spice/ | biquad, replica, core, tune, the sequencer's wrapper (logic) and the top cell nonius |
-| rtl/ | the sequencer and its self-checking testbench |
+| rtl/ | the sequencer, its self-checking testbench, and its synthesis script with the writer of its SPICE netlist |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items; records/ holds the configuration of the records run outside CI |
 | tests/ | unit tests of the measurements and the sequencer, and planted faults |
