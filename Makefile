@@ -28,9 +28,10 @@ netlist: $(NETLISTS)
 lock: build
 	signoff sim signoff/filter.toml lock --corner tt --samples 0
 
-# unit tests, then the sign-off run on every configuration, the tuning bench, then the open items
+# unit tests and the gate-level testbench, then the sign-off run on every configuration, the tuning bench, then the open items
 test: build
 	python -m pytest -q tests
+	$(MAKE) -s gates-test
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 	@echo "tuning current across the loop integrator's enable (no row judges it):"
 	signoff sim signoff/filter.toml tuning --out build/signoff/tuning

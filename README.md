@@ -115,7 +115,7 @@ The project needs the sign-off command `signoff`, which holds every figure to th
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem cells and compiles the sequencer, then runs the whole circuit at typical from reset through lock and prints f0, Q and power (the lock bench at tt) |
-| `make test` | the unit tests (pytest), then `signoff run` on every configuration in signoff/, then the list of open items |
+| `make test` | the unit tests (pytest) and `make gates-test`, then `signoff run` on every configuration in signoff/, then the list of open items |
 | `make plots` | redraws doc/plots/vhold.png from the lock records of the last `make test` |
 | `make gates-test` | runs the sequencer's testbench in Icarus around the gate-level netlist and the kit's cell models |
 | `make wake-rail` | the wake-ups from either rail at slow and fast (signoff/records/wake_rail.toml), too long for CI; their results are recorded below |

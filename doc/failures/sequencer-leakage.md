@@ -1,10 +1,10 @@
 # Sequencer leakage above the power-down limit
 
-With the sequencer simulated as kit standard cells at transistor level, the powerdown bench gives 586.5 nA at fast (29.0 nA from VDD, 557.5 nA from VDDD), against the specification's 200 nA. With the sequencer as RTL through d_cosim the same bench gave 90.9 nA (61.9 nA from VDDD), so the synthesised sequencer adds about 496 nA. Figures from the schematic, `signoff sim` of the powerdown bench outside CI. The same bench gives 24.9 nA at tt and 6.5 nA at slow.
+With the sequencer simulated as kit standard cells at transistor level, the powerdown bench gives 586.5 nA at fast (29.0 nA from VDD, 557.5 nA from VDDD), against the specification's 200 nA. The same deck with the sequencer as RTL through d_cosim gives 89.4 nA (60.4 nA from VDDD), so the synthesised sequencer adds about 497 nA. Figures from the schematic, `signoff sim` of the powerdown bench and a copy of its run folder without the gate-level netlist, outside CI. The bench gives 24.9 nA at tt and 6.5 nA at slow.
 
 ## Cause
 
-Yosys maps the sequencer to 92 kit cells: 20 sg13g2_dfrbpq_1 flip-flops and 72 other cells (typical liberty, build/gates/sequencer.stat). Every one of them stays powered through power-down, because the state and the held-value flag must survive it. At ff, 1.32 V and 70 C the kit's cells leak far more than design review R11 assumed (2 nA to 3 nA per flip-flop, 80 nA for the whole logic).
+Yosys maps the sequencer to 92 kit cells: 20 sg13g2_dfrbpq_1 flip-flops and 72 other cells (typical liberty, build/gates/sequencer.stat). Every one of them stays powered through power-down, because the state and the held-value flag must survive it. Between clock edges VDDD draws 553.8 nA at fast, so the running clock adds only 3.7 nA and the rest is leakage. At ff, 1.32 V and 70 C the kit's cells leak far more than design review R11 assumed (2 nA to 3 nA per flip-flop, 80 nA for the whole logic).
 
 | Cell alone at ff, 1.32 V, 70 C, inputs all low or all high (operating point of the kit's cell SPICE, outside CI) | Leakage |
 |---|---|
@@ -14,7 +14,7 @@ Yosys maps the sequencer to 92 kit cells: 20 sg13g2_dfrbpq_1 flip-flops and 72 o
 | sg13g2_o21ai_1 | 0.7 nA to 1.9 nA |
 | sg13g2_a21o_1 | 2.0 nA to 4.0 nA |
 
-Summed over the netlist, the flip-flops leak 244 nA to 322 nA and the other cells 87 nA to 232 nA, which brackets the 496 nA measured. The flip-flops alone are above the limit.
+Summed over the netlist, the flip-flops leak 244 nA to 322 nA and the other cells 87 nA to 232 nA, which brackets the 497 nA measured. The flip-flops alone are above the limit.
 
 ## Fix
 
