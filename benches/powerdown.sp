@@ -15,7 +15,7 @@ rinn drive inn 10k
 .csparam supply = {vddd}
 
 .control
-save i(vsupply) i(vdigital) xdut.en_bias xdut.en_filter xdut.en_loop ready
+save i(vsupply) i(vdigital) xdut.en_bias xdut.en_filter xdut.en_loop ready xdut.isolate
 
 * 2 ns clock edges and a transient operating point in 10 ns steps, because with the sequencer's
 * flip-flops at transistor level the 20 ns edges stopped the run at its first clock edge at tt,
@@ -30,17 +30,20 @@ let idd_na = -(supply_a + digital_a) * 1e9
 let analog_na = -supply_a * 1e9
 let digital_na = -digital_a * 1e9
 
-* the sequencer must be in power-down while the current is averaged
+* the sequencer must be in power-down while the current is averaged, with c_int isolated, which
+* tells that state from a reset
 let bias_high = supply
 let filter_high = supply
 let loop_high = supply
 let ready_high = supply
+let isolate_low = 0
 meas tran bias_high max v(xdut.en_bias) from = 3m to = 5m
 meas tran filter_high max v(xdut.en_filter) from = 3m to = 5m
 meas tran loop_high max v(xdut.en_loop) from = 3m to = 5m
 meas tran ready_high max v(ready) from = 3m to = 5m
+meas tran isolate_low min v(xdut.isolate) from = 3m to = 5m
 let half = supply / 2
-if bias_high < half and filter_high < half and loop_high < half and ready_high < half
+if bias_high < half and filter_high < half and loop_high < half and ready_high < half and isolate_low > half
   print idd_na analog_na digital_na
 else
   echo "error: the sequencer is not in power-down from 3 ms to 5 ms"

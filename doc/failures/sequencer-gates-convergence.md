@@ -13,6 +13,7 @@ Each on copies of the `signoff sim` run folders, one thread, outside CI, schemat
 | Change | tt | slow |
 |---|---|---|
 | none | stops at 100 us | operating point fails |
+| none, at fast | runs, but ends in IDLE (below) | |
 | step limit 1 us or 0.5 us | stops at 100 us | |
 | `uic`, the supplies rising through 1 Ohm and 100 nF | stops at 100 us | stops at 200 us |
 | PD at 350 us, between clock edges | stops at 100 us | |
@@ -27,9 +28,13 @@ Each on copies of the `signoff sim` run folders, one thread, outside CI, schemat
 
 The deck of the logic alone at tt, with capacitive loads in place of the analog blocks, stopped at 300 us, where PD rises at a clock edge, also with step limits of 1 us, 0.5 us and 0.2 us, with gear and with a print step of 0.1 us, and at 100.4 us with clock edges of 1 us. With PD at 350 us it ran to 5 ms.
 
+## A silent flip at fast
+
+The fast run with 20 ns edges reached its end in the wrong state. At 800.0067 us, 6.7 ns into the clock's rising edge and 4 ns before the output of the clock's input buffer moved, the flip-flops of state bit 0 and of PRESET fell from 1.32 V to 0 V within one time step of 0.75 ns, while RESET_B, VDDD and the buffer's output stayed put, and trapezoidal ringing followed. The sequencer then sat in IDLE with ISOLATE low instead of in POWERED_DOWN, and VDDD drew 548.4 nA. A flip-flop cannot change while its clock is low and its reset is released, so ngspice accepted a step whose Newton solution had jumped to the other stable state of two latches, without any warning. With 2 ns edges the same deck follows the RTL's sequence at all three corners (waveforms of the runs below, written from copies of the decks).
+
 ## Fix
 
-The powerdown deck gives the clock 2 ns edges (an `alter` of the shared clock source) and runs the transient operating point in 10 ns steps over 10 us (`optran 1 1 1 10n 10u 0`). A 2 ns edge through the clock's 1 kOhm source is still a real edge. The transient operating point acts only after gmin and source stepping have failed, so the fast corner, whose operating point converges, starts as before. The bench then runs at all three corners and checks that EN_BIAS, EN_FILTER, EN_LOOP and READY stay low while the current is averaged (3 ms to 5 ms).
+The powerdown deck gives the clock 2 ns edges (an `alter` of the shared clock source) and runs the transient operating point in 10 ns steps over 10 us (`optran 1 1 1 10n 10u 0`). A 2 ns edge through the clock's 1 kOhm source is still a real edge. The transient operating point acts only after gmin and source stepping have failed, so the fast corner, whose operating point converges, starts as before. The bench then runs at all three corners. Before it prints the current it checks that EN_BIAS, EN_FILTER, EN_LOOP and READY stay low and ISOLATE stays high from 3 ms to 5 ms, so that a flip which leaves the sequencer in reset or in another state fails the run.
 
 | Corner | pd_current | VDD | VDDD |
 |---|---|---|---|
