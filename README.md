@@ -51,7 +51,7 @@ Every figure below comes from the schematic (xschem leaf cells netlisted with ju
 | hd3 | -40 dBc | -53.7 dBc, -71.2 dBc, -45.8 dBc | tt, slow, fast | schematic | CI run of 5673834 |
 | noise | 80 uVrms | 68.8 uVrms | tt | schematic, from .noise | CI run of 5673834 |
 | power | 6 uW | 4.00 uW | tt | schematic | CI run of 5673834 |
-| pd_current | 200 nA | not met: 586.5 nA (29.0 nA analog, 557.5 nA digital supply); 24.9 nA at tt and 6.5 nA at slow | fast | schematic, sequencer as kit cells at transistor level | `signoff sim` of the powerdown bench outside CI, not a CI run |
+| pd_current | 200 nA | not met: 586.5 nA (29.0 nA analog, 557.5 nA digital supply); 24.9 nA at tt and 6.5 nA at slow | fast | schematic, sequencer as kit cells at transistor level | `signoff sim` of the powerdown bench of commit 30d0148 at each corner, outside CI, not a CI run |
 | cmfb_stability | 45 deg | 70.4 deg (least of 24 loops and currents) | tt, slow, fast | schematic | CI run of 5673834 |
 | loop_stability | 20% | 0.0084%, 0.0061%, 0.023% | tt, slow, fast | schematic | CI run of 5673834 |
 | startup | 100 us | 52.5 us (slowest of 9) | tt, slow, fast | schematic | CI run of 5673834 |

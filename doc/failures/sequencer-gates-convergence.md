@@ -36,7 +36,7 @@ The fast run with 20 ns edges reached its end in the wrong state. At 800.0067 us
 
 The powerdown deck gives the clock 2 ns edges (an `alter` of the shared clock source) and runs the transient operating point in 10 ns steps over 10 us (`optran 1 1 1 10n 10u 0`). A 2 ns edge through the clock's 1 kOhm source is still a real edge. The transient operating point acts only after gmin and source stepping have failed, so the fast corner, whose operating point converges, starts as before. The bench then runs at all three corners. Before it prints the current it checks that EN_BIAS, EN_FILTER, EN_LOOP and READY stay low and ISOLATE stays high from 3 ms to 5 ms, so that a flip which leaves the sequencer in reset or in another state fails the run.
 
-| Corner | pd_current | VDD | VDDD |
+| Corner (`signoff sim` of the powerdown bench of commit 30d0148, schematic) | pd_current | VDD | VDDD |
 |---|---|---|---|
 | tt | 24.9 nA | 1.9 nA | 23.0 nA |
 | slow | 6.5 nA | 0.4 nA | 6.1 nA |

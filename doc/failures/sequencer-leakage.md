@@ -1,6 +1,6 @@
 # Sequencer leakage above the power-down limit
 
-With the sequencer simulated as kit standard cells at transistor level, the powerdown bench gives 586.5 nA at fast (29.0 nA from VDD, 557.5 nA from VDDD), against the specification's 200 nA. The same deck with the sequencer as RTL through d_cosim gives 89.4 nA (60.4 nA from VDDD), so the synthesised sequencer adds about 497 nA. Figures from the schematic, `signoff sim` of the powerdown bench and a copy of its run folder without the gate-level netlist, outside CI. The bench gives 24.9 nA at tt and 6.5 nA at slow.
+With the sequencer simulated as kit standard cells at transistor level, the powerdown bench gives 586.5 nA at fast (29.0 nA from VDD, 557.5 nA from VDDD), against the specification's 200 nA. The same deck with the sequencer as RTL through d_cosim gives 89.4 nA (60.4 nA from VDDD), so the synthesised sequencer adds about 497 nA. Figures from the schematic, `signoff sim` of the powerdown bench of commit 30d0148 and a copy of its fast run folder without the gate-level netlist, outside CI. The bench gives 24.9 nA at tt and 6.5 nA at slow.
 
 ## Cause
 
