@@ -1,6 +1,7 @@
 * main filter with its bias, hold voltage searched for f0 = 5 kHz, then Q and output noise
 .include spice/biquad.sp
 .include spice/replica.sp
+.include spice/core.sp
 
 .param vset=0.5
 
@@ -11,15 +12,14 @@ xbias en iref vcm vrefp vrefn iloop vdd 0 bias
 vhold vhold 0 {vset}
 xvtoi vhold en iref itune vdd 0 vtoi
 
-* replica on the same tuning line, inputs at vcm, half the adc load as in the product
-xreplica vcm vcm rop ron itune en vcm vdd 0 replica
-
 * front end of 10 kohm per side at vcm, adc load of 2 pF per side
 vinp sp vcm dc 0 ac 0.5
 vinn sn vcm dc 0 ac -0.5
 rsp sp inp 10k
 rsn sn inn 10k
-xdut inp inn outp outn itune en vcm vdd 0 biquad
+
+* main filter with the replica beside it on the same tuning line, replica inputs at vcm
+xdut inp inn outp outn vcm vcm rop ron itune en vcm vdd 0 core
 cadcp outp 0 2p
 cadcn outn 0 2p
 

@@ -263,6 +263,11 @@ load core
 # and a ring of dummy units; a unit's top plate goes up and its bottom plate down into the gaps
 set main 18.26
 set replica 18.14
+# live units are drawn smaller than the pitch unit by the share that the array's wiring adds
+set c1_size 17.46
+set c2_size 17.70
+set rc1_size 17.34
+set rc2_size 17.59
 set inner_columns 13
 set inner_rows 7
 set columns [expr {$inner_columns + 2}]
@@ -271,11 +276,11 @@ set pitch_x [expr {$main + 1.2 + 1.0}]
 
 # pairs of each group: {name pairs size first-unit twin-unit}, a unit being {top bottom}
 set groups [list \
-    [list c1 10 $main {xp xn} {xn xp}] \
-    [list c2 19 $main {outp outn} {outn outp}] \
-    [list rc1 5 $replica {rxp rxn} {rxn rxp}] \
-    [list rc2 9 $replica {routp routn} {routn routp}] \
-    [list load 2 $replica {routp vss} {routn vss}]]
+    [list c1 10 $c1_size {xp xn} {xn xp}] \
+    [list c2 19 $c2_size {outp outn} {outn outp}] \
+    [list rc1 5 $rc1_size {rxp rxn} {rxn rxp}] \
+    [list rc2 9 $rc2_size {routp routn} {routn routp}] \
+    [list load 2 $rc2_size {routp vss} {routn vss}]]
 set half [expr {($inner_columns * $inner_rows - 1) / 2}]
 foreach group $groups { set used([lindex $group 0]) 0 }
 for {set c 0} {$c < $columns} {incr c} {
@@ -296,7 +301,7 @@ for {set k 0} {$k < $half} {incr k} {
     set unit([expr {$i + 1}],[expr {$j + 1}]) [list {*}$first $size]
     set unit([expr {$inner_columns - $i}],[expr {$inner_rows - $j}]) [list {*}$twin $size]
 }
-set unit([expr {$columns / 2}],[expr {$rows / 2}]) [list routp routn $replica]
+set unit([expr {$columns / 2}],[expr {$rows / 2}]) [list routp routn $rc2_size]
 
 # every gap between two rows of live units carries every net across the whole array, each
 # track between vss shields and one track for every ten units on the net (rounded), so that

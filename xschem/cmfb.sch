@@ -139,11 +139,3 @@ C {lab_pin.sym} -20 700 0 1 {name=l83 lab=en}
 C {lab_pin.sym} 20 670 0 0 {name=l84 lab=vdd}
 C {lab_pin.sym} 20 700 0 0 {name=l85 lab=vdd}
 T {off when disabled} -10 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 700 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 670 0 0 {name=l86 lab=ctl}
-C {lab_pin.sym} 260 730 0 0 {name=l87 lab=vss}
-T {wire} 250 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 700 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 670 0 0 {name=l88 lab=sense}
-C {lab_pin.sym} 520 730 0 0 {name=l89 lab=vss}
-T {wire} 510 745 0 0 0.2 0.2 {}

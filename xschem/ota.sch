@@ -127,19 +127,3 @@ C {lab_pin.sym} 1060 470 0 0 {name=l70 lab=stack}
 C {lab_pin.sym} 1020 500 0 1 {name=l71 lab=stack}
 C {lab_pin.sym} 1060 530 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 1060 500 0 0 {name=l73 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 470 0 0 {name=l74 lab=outp}
-C {lab_pin.sym} 1300 530 0 0 {name=l75 lab=vss}
-T {wire} 1290 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l76 lab=outn}
-C {lab_pin.sym} 0 730 0 0 {name=l77 lab=vss}
-T {wire} -10 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 700 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 670 0 0 {name=l78 lab=s1}
-C {lab_pin.sym} 260 730 0 0 {name=l79 lab=vss}
-T {wire to resistor} 250 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 700 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 520 670 0 0 {name=l80 lab=s2}
-C {lab_pin.sym} 520 730 0 0 {name=l81 lab=vss}
-T {wire to resistor} 510 745 0 0 0.2 0.2 {}
