@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: lock
 
-build: netlist rtl gates $(VENV)/installed
+build: netlist rtl gates layout $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -134,5 +134,3 @@ build/layout/core.spice: spice/core.sp spice/biquad.sp spice/replica.sp build/xs
 core-plot: build/layout/core.gds
 	$(PYTHON_EXE) doc/plots/core.py $< doc/plots/core.png
 
-# signoff/core.toml judges the drawn core, so the sign-off run needs it built
-test: layout

@@ -1,5 +1,6 @@
 * whole circuit locks, then 100 mVpp differential at 1 kHz through the main filter
 .include spice/nonius.sp
+.include spice/sequencer_rtl.sp
 .include benches/whole_circuit.sp
 
 * no power-down

@@ -1,5 +1,6 @@
 * whole circuit locks from reset, then two test tones on the main filter give f0
 .include spice/nonius.sp
+.include spice/sequencer_rtl.sp
 .include benches/whole_circuit.sp
 
 .param tone_start=12m

@@ -3,6 +3,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include spice/logic.sp
+.include spice/sequencer_rtl.sp
 
 .param vddd=1.2 period=200u
 

@@ -1,8 +1,6 @@
 * whole circuit held in power-down, supply current of both supplies from a transient
-* the sequencer runs as kit cells at transistor level, so its netlist is included ahead of the top,
-* whose d_cosim sequencer ngspice then ignores
-.include build/gates/sequencer.spice
 .include spice/nonius.sp
+.include build/gates/sequencer.spice
 .include benches/whole_circuit.sp
 
 * power-down from 300 us on; the clock keeps running, the worst case for the clock drivers

@@ -1,5 +1,6 @@
 * whole circuit locks, sleeps for 10 ms and wakes; f0 2 ms after wake-up against its value after ready
 .include spice/nonius.sp
+.include spice/sequencer_rtl.sp
 .include benches/whole_circuit.sp
 
 * power-down from 14.5 ms to 24.5 ms

@@ -1,5 +1,6 @@
 * whole circuit locks, then wakes from a power-down long enough for the held voltages to reach a rail
 .include spice/nonius.sp
+.include spice/sequencer_rtl.sp
 .include benches/whole_circuit.sp
 
 * 1 for the supply rail, 0 for ground

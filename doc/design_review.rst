@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
      - Kit flip-flops leak 2 nA to 3 nA each at fast, so the logic can take most of a 100 nA budget.
      - costs margin
      - The power-down budget is 140 nA: 80 nA for the logic and 60 nA for the analog leakage.
-     - powerdown; the logic is still RTL in that bench, so its leakage is not included yet
+     - powerdown, with the sequencer as kit cells at transistor level. It shows the budget broken: at ff, 1.32 V and 70 C a kit flip-flop leaks 12 nA to 16 nA, and the logic draws 557 nA, so pd_current is missed and open (failure note "Sequencer leakage above the power-down limit")
    * - R12
      - A lock at slow needs about 17 ms of simulated time, about 3 minutes of CPU.
      - minor

@@ -1,4 +1,4 @@
-* sequencer between analog pins, rtl through d_cosim and kit cells at transistor level
+* the sequencer's wrapper: input cells, clock phases, hold phases and output cells
 
 .subckt logic clk rst_n pd en_bias en_filter en_loop sample transfer isolate preset ready ck ckb vddd vss
 
@@ -12,9 +12,7 @@ xck ck clk_cell vddd vss sg13g2_buf_2 $ about 1 ns edges into 300 fF of switch g
 xckb ckb clk_cell vddd vss sg13g2_inv_2 $ same output stage as xck, so both phases see the same edge
 xwire_clk clk_cell vss cparasitic c=5f $ input cell to the phase drivers and the bridge
 
-* sequencer
-* the rtl through d_cosim below, or the kit-cell netlist of build/gates/sequencer.spice where a bench
-* includes that ahead of this file, because ngspice keeps the first definition of a subcircuit
+* sequencer, from spice/sequencer_rtl.sp or build/gates/sequencer.spice as the bench includes
 xsequencer clk_cell rst_n_cell pd_cell en_bias_drive en_filter_drive en_loop_drive copy_drive copy_late_drive
 + isolate_drive preset_drive ready_drive vddd vss sequencer
 
@@ -43,26 +41,3 @@ xwire_preset preset vss cparasitic c=10f $ line to the hold cell and the loop in
 xwire_enable en_filter vss cparasitic c=20f $ line to the main filter and the replica
 
 .ends logic
-
-.subckt sequencer clk rst_n pd en_bias en_filter en_loop copy copy_late isolate preset ready vddd vss
-
-* the bridges are referenced to ground, so vss must be the bench's node 0. one threshold is
-* used because an unknown between two thresholds reaches the rtl as x, and a clock edge
-* through x counts as two rising edges.
-abridge_in [clk rst_n pd] [clk_digital rst_n_digital pd_digital] logic_to_digital
-.model logic_to_digital adc_bridge in_low={vddd/2} in_high={vddd/2}
-
-asequencer [clk_digital rst_n_digital pd_digital]
-+ [en_bias_digital en_filter_digital en_loop_digital copy_digital copy_late_digital isolate_digital preset_digital
-+ ready_digital]
-+ logic_sequencer
-.model logic_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-
-abridge_out
-+ [en_bias_digital en_filter_digital en_loop_digital copy_digital copy_late_digital isolate_digital preset_digital
-+ ready_digital]
-+ [en_bias en_filter en_loop copy copy_late isolate preset ready]
-+ logic_to_analog
-.model logic_to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=20n t_fall=20n
-
-.ends sequencer

@@ -114,16 +114,14 @@ The core (main and replica biquads, spice/core.sp) is drawn in Magic from the ki
 
 | Figure (core_ac bench) | tt | slow | fast | Source |
 |---|---|---|---|---|
-| main Q at its 5 kHz tuning point | 0.7109 | 0.7095 | 0.7146 | extracted layout |
-| main Q at its 5 kHz tuning point | 0.7036 | 0.6994 | 0.7025 | schematic without wire loads |
-| replica f0 over main f0 at one tuning current | 1.0093 | 1.0130 | 1.0113 | extracted layout |
-| replica f0 over main f0 at one tuning current | 1.0122 | 1.0113 | 1.0147 | schematic without wire loads |
-| VHOLD for 5 kHz | 0.755 V | 0.918 V | 0.537 V | extracted layout |
-| VHOLD for 5 kHz | 0.698 V | 0.851 V | 0.454 V | schematic without wire loads |
-| output noise, 10 Hz to 5 kHz | 72.9 uVrms | 116.9 uVrms | 61.8 uVrms | extracted layout, from .noise |
-| output noise, 10 Hz to 5 kHz | 68.7 uVrms | 102.6 uVrms | 61.1 uVrms | schematic without wire loads, from .noise |
+| main Q at its 5 kHz tuning point | 0.7036 | 0.6954 | 0.7063 | extracted layout |
+| replica f0 over main f0 at one tuning current | 1.0104 | 1.0100 | 1.0126 | extracted layout |
+| VHOLD for 5 kHz | 0.708 V | 0.857 V | 0.477 V | extracted layout |
+| output noise, 10 Hz to 5 kHz | 69.5 uVrms | 104.3 uVrms | 61.4 uVrms | extracted layout, from .noise |
+| main Q at its 5 kHz tuning point | 0.6942 | 0.6900 | 0.6923 | schematic without the drawn wiring |
+| VHOLD for 5 kHz | 0.651 V | 0.788 V | 0.375 V | schematic without the drawn wiring |
 
-The extracted figures come from `signoff run signoff/core.toml` on commit a9ebc22, the schematic ones from `signoff sim signoff/core.toml core_ac --schematic` on the same circuit, both outside CI. That run found DRC and LVS clean (371 devices), 21.4 pF of extracted wiring and 389,000 um2 of area, and LVS caught the planted layout fault (a replica C2 unit shorted). The wiring raises the tuning current that 5 kHz needs, and with it VHOLD and the output noise. Only q_core is a row here; the noise row of the specification is judged by the ac bench, which still simulates the schematic.
+The extracted figures come from `signoff run signoff/core.toml` on commit e2cfc4d, the schematic ones from `signoff sim signoff/core.toml core_ac --schematic` on the same commit, both outside CI. That run found DRC and LVS clean (371 devices), and LVS caught the planted layout fault (a replica C2 unit shorted). The live capacitor units are drawn smaller than the array's pitch unit by the share that the array's wiring adds (about 9% of C1 and 6% of C2), so the extracted core needs about the tuning current of the schematic before the layout (failure note "Replica slower than the main after extraction"); the schematic without the drawn wiring is therefore not the product and only the cmfb bench, which breaks the loops inside the biquads, still simulates it. Every whole-circuit bench and the ac bench simulate the extracted core.
 
 ![The drawn core: capacitor array below, OTA rows and CMFB rows above, main trunks on the left and replica trunks on the right](doc/plots/core.png)
 
