@@ -15,7 +15,9 @@ rinn tn inn 10k
 
 .control
 save v(outp) v(outn)
-* 0.9 us, because ngspice stopped the slow run at 4.0 ms with a 1 us step limit
+* 0.9 us, because ngspice stopped the slow run at 4.0 ms with a 1 us step limit; and a transient
+* operating point in 50 ns steps, because on the drawn core the default 100 ns failed at tt and 10 ns at slow
+optran 1 1 1 50n 10u 0
 tran 1u 15.5m 0 0.9u
 let vout = v(outp) - v(outn)
 set wr_singlescale

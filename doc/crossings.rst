@@ -74,6 +74,8 @@ The shortest bench of each block is run, together with the lock of the whole cir
 Run
 ---
 
+The run below predates two changes: the resize of the loop integrator's boosters and p cascodes, and the move of the whole-circuit benches to the drawn core with its resized capacitor units. It has not been repeated on the extracted core, and the item stays in the project's list of open items until it is.
+
 Every figure in this document comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them). The run is `make crossings` on commit 0f69bb8, made on 2026-12-22. It runs `signoff sim` on signoff/records/crossings.toml, which includes signoff/filter.toml and so uses its simulator options (`reltol=1e-4 method=trap convabsstep=10 cshunt=5f`), without mismatch samples and on three workers. The whole run took 12.6 minutes of wall time, and each lock took 6.3 to 7.9 minutes on a shared machine. Every deck ran to its end and every measurement found its value. At ss_cold, ss_bcs and ff_wcs the lock, powerdown and tuning decks found no DC operating point, and ngspice fell back to a transient operating point before each ran to its end. The tuning deck does the same at the CI slow corner.
 
 `signoff sim --corner` judges every row at the named corners in place of the row's own corners. It therefore also judges noise and power, which the specification gives at typical only, and pd_current, which it gives at the fast corner (1.32 V, 70 C). It printed noise and power as missed at ff_wcs and exits with status 1, so `make crossings` ends with an error although no row that applies at these crossings is missed. In the table below such figures carry no row.

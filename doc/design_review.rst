@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
    * - R10
      - As I_TUNE goes to zero the replica's output and the detector's signal vanish, so an offset of the wrong sign can hold VCTRL at the rail.
      - blocks f0 where it occurs
-     - The V-to-I adds a floor current mirrored from the bias cell (11 nA at tt, 10 nA at slow, 20 nA at fast, schematic), and reset presets C_int and C_HOLD. The floor keeps the replica's f0 at half the clock frequency or above at tt and fast, but not at slow. The floor rises by a factor of two from slow to fast while the replica's need for 2.5 kHz falls by about as much (12.6 nA at slow, 6.6 nA at fast, scratch AC decks outside CI, schematic), so no ratio of the present mirror serves both ends and this is still open.
+     - The V-to-I adds a floor current mirrored from the bias cell (10.5 nA at tt, 9.8 nA at slow, 15.3 nA at fast, schematic), and reset presets C_int and C_HOLD. The floor keeps the replica's f0 at half the clock frequency or above at tt and fast, but not at slow (2132 Hz) nor at ff with wcs passives (2065 Hz). The need follows the passives' corner (12.6 nA at slow, 6.6 nA at fast for 2.5 kHz) while the floor is PTAT over rppd, so no ratio of the present mirror serves both ends; a temperature-flat floor of 14 nA to 16 nA would, and none of that size was found (scratch AC decks outside CI, schematic). This is still open, although every lock from the preset at slow acquires from the floor in time.
      - lock from the preset at every corner; startup
    * - R11
      - Kit flip-flops leak 2 nA to 3 nA each at fast, so the logic can take most of a 100 nA budget.

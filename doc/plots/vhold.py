@@ -46,7 +46,7 @@ def main():
         axes.set_xlabel("time from reset (ms)")
         axes.grid(True, linewidth=0.3)
     corners.legend()
-    figure.suptitle("lock from reset, schematic", fontsize=10)
+    figure.suptitle("lock from reset, extracted core", fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments.output)
 

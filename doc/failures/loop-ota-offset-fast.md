@@ -21,3 +21,5 @@ Cause: the boosters and the p cascodes sit outside both commutators. A booster's
 Fix: ma1 and ma2 became 0.3u x 64u, which lifts the mirror drains to 0.23 V at fast and 0.30 V at slow, and mc1 and mc2 became 8u x 16u. The same bench gives 133 pA at fast, 99 pA at tt and 90 pA at slow (was 845 pA, 296 pA and 226 pA), with 6% less gain. Near the preset (output at 0.2 V) the integrator now only sources current, because the n cascodes leave saturation; it must only pull VCTRL up there, since every lock point is above 0.45 V.
 
 With the fix, the lock bench (`signoff sim signoff/filter.toml lock --corner tt,slow,fast`, schematic, outside CI) gives 5002.0 Hz, 4989.4 Hz and 4987.9 Hz at tt, slow and fast, and the mismatch samples lie within 4935.1 Hz to 5050.4 Hz at tt, 4904.7 Hz to 5015.1 Hz at slow and 4892.7 Hz to 5046.6 Hz at fast. Fast sample 5 moved from 5172.1 Hz to 5046.6 Hz. ngspice stopped tt sample 7 at 2.7 ms and slow samples 2 and 6 at 4.0 ms and at the operating point, so 21 of 24 samples have figures.
+
+On the drawn core (CI run of 56e0011, extracted core, other blocks schematic) the corners lock at 5012.2 Hz, 4995.4 Hz and 4999.0 Hz, and the samples that ran lie within 4915.3 Hz to 5007.2 Hz at tt, 4892.3 Hz to 4974.2 Hz at slow and 4868.9 Hz to 5008.3 Hz at fast, where ngspice stopped sample 8 at 4.5 ms.

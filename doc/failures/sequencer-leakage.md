@@ -19,3 +19,7 @@ Summed over the netlist, the flip-flops leak 244 nA to 322 nA and the other cell
 ## Fix
 
 None is chosen yet, and pd_current stays open. Trimming a few flip-flops from the logic is unlikely to close a gap of this size. What remains is a change of architecture, for example a header that cuts the supply of the counter and the output registers during power-down while a few retention bits (state and the held-value flag) stay on, or retention latches in thick-oxide devices. Any of them must keep the wake-up sequence and the reset test of the sequencer's testbench.
+
+## Budget of a power-gated sequencer
+
+A rough budget for the header option, from the leakage table above and the RTL run's split (estimate, not simulated): the always-on part keeps three flip-flops (the held-value flag, the sleep request and the release of the gated part's reset, 37 nA to 48 nA), about nine isolation gates that hold the outputs at their power-down values (about 20 nA), and the wrapper's kit cells as today (60.4 nA from VDDD in the RTL run), beside 29 nA of analog leakage. That is 146 nA to 157 nA against the 200 nA limit, with a thick-oxide header whose own leakage is far below 1 nA. The change adds a power domain, moves the wake-up by about three clock cycles and needs the plan's review, so it is not made here.

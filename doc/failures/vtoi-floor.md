@@ -26,7 +26,7 @@ A floor that follows the need must fall where the OTAs' Gm per ampere rises. A c
 
 ## Need and floor at the crossings
 
-A second look measured the floor and the need again with the CI corners and the four crossings of the corner ranges (scratch decks outside CI, schematic of commit 226d5a2, the project's cells and [spice] options). The floor is the V-to-I's output with VHOLD at 0 V. The need is the ideal tuning current, fed into a 4u x 16u NMOS diode, that puts the replica at 2.5 kHz, and the ceiling is the current that puts it at 4.5 kHz, about 10% below its lock point.
+A second look measured the floor and the need again with the CI corners and the four crossings of the corner ranges (scratch decks outside CI, schematic of commit 226d5a2 before the capacitor units were resized for the drawn core, the project's cells and [spice] options). The floor is the V-to-I's output with VHOLD at 0 V. The need is the ideal tuning current, fed into a 4u x 16u NMOS diode, that puts the replica at 2.5 kHz, and the ceiling is the current that puts it at 4.5 kHz, about 10% below its lock point.
 
 | condition | floor | replica f0 on the floor | need (2.5 kHz) | ceiling (4.5 kHz) | current for 5 kHz |
 |---|---|---|---|---|---|
@@ -42,4 +42,4 @@ The need depends on the passives' corner and hardly on the transistors or the te
 
 No such current was found within the cell's area. A CTAT part of the form Vgs over R needs about 21 MOhm at 14 nA, which is some 80,000 squares of rppd, and in rhigh it falls at wcs where the need rises. A floor referenced to the clock through a switched capacitor would follow the capacitors, but it puts a 5 kHz ripple on the tuning line of both filters. The floor therefore stays as it is, and the item stays open. This is the second recorded look at it; it changed no circuit.
 
-The functional risk behind the item is a stall at the floor. It has not been met: every lock from the preset at slow runs from the floor and locks (4.6 ms to 9.8 ms, including the mismatch samples), and the wake-up from VSS at slow acquires from 0 V and settles 2.2 ms before READY.
+The functional risk behind the item is a stall at the floor. It has not been met: every lock from the preset at slow starts at the floor and locks, in 8.4 ms to 10.0 ms against the 12.8 ms of LOCK_CYCLES (slow corner and its 8 mismatch samples, CI run of 56e0011, extracted core), and the wake-up from VSS at slow acquires from 0 V and settles 2.2 ms before READY (`make wake-rail` on commit 583e068, schematic).
