@@ -16,7 +16,7 @@ nonius-filter is a self-tuned anti-aliasing low-pass for one channel of a wearab
    |                          loop pair -> commutator -> integrator -> VCTRL (C_int 48 pF)
    |                                                                         sample, CLK low
    v
- sequencer (RTL through d_cosim, kit cells at transistor level): preset to VPRESET, copy, copy_late, isolate, enables, READY
+ sequencer (kit cells; RTL through d_cosim in the long benches): preset to VPRESET, copy, copy_late, isolate, enables, READY
  bias cell (constant current with start-up): iref, iloop, VCM = 0.45 VDD, VCM +-10 mV
 ```
 
@@ -38,49 +38,51 @@ In simulation the sequencer sits between the kit cells of its wrapper (spice/log
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them); nothing is drawn or extracted yet, and the model is not written yet. They were made by `signoff run signoff/filter.toml` inside .ci/run on a clean clone of commit 5673834 on 2026-12-22 (8 cores, 2230 s for the whole of .ci/run), whose verdict was SIGNOFF OPEN: every miss is on the list in signoff/pending. The lock, wake, ac, cmfb, startup and powerdown figures are the same, run for run, as those of a first CI run of f181544, which differed only in the hd3 deck's step limit (see below).
+The whole-circuit benches and the ac bench simulate the drawn core (main and replica biquads) on its extracted netlist, capacitance only, and the other blocks (bias cell, V-to-I, chopper, loop integrator, hold and the sequencer's wrapper) on their schematics, netlisted with junction areas and estimated wire loads. The cmfb bench, which breaks the loops inside the biquads, simulates the core's schematic without the drawn wiring, and the startup bench the bias cell alone. The model is not written yet. The figures were made by `signoff run` inside .ci/run on a clean clone of commit 50f18ee on 2026-12-23 (8 cores, 3566 s for the whole of .ci/run), whose verdict on signoff/filter.toml was SIGNOFF OPEN: every miss is on the list in signoff/pending. signoff/core.toml gave SIGNOFF PASS. signoff's own table calls these figures "on the schematic", because filter.toml is of kind models, but every run that instantiates the core carries its extracted netlist (the run folders' cells.spice).
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| f0_tt | 4850 Hz to 5150 Hz | 5000.2 Hz | tt | schematic | CI run of 5673834 |
-| f0 | 4850 Hz to 5150 Hz | 5000.2 Hz, 4977.5 Hz, 5018.8 Hz | tt, slow, fast | schematic | CI run of 5673834 |
-| f0_mismatch | 4850 Hz to 5150 Hz | not met: fast sample 5 at 5172.1 Hz; the other 20 samples that ran lie from 4893.1 Hz to 5112.8 Hz; slow samples 3, 4 and 8 stopped in ngspice | tt, slow, fast, 8 samples each | schematic | CI run of 5673834 |
-| f0_stretch (printed only) | 4925 Hz to 5075 Hz | 4 of the 21 samples that ran outside (tt sample 4, fast samples 3, 4 and 5) | tt, slow, fast | schematic | CI run of 5673834 |
-| q | 0.6364 to 0.7778 | 0.7041, 0.6999, 0.7030 | tt, slow, fast | schematic | CI run of 5673834 |
-| wake | 3% | 0.42%, 0.32%, 0.13% (worst 1 ms window from 2 ms after wake-up to the end) | tt, slow, fast | schematic | CI run of 5673834 |
-| hd3 | -40 dBc | -53.7 dBc, -71.2 dBc, -45.8 dBc | tt, slow, fast | schematic | CI run of 5673834 |
-| noise | 80 uVrms | 68.8 uVrms | tt | schematic, from .noise | CI run of 5673834 |
-| power | 6 uW | 4.00 uW | tt | schematic | CI run of 5673834 |
-| pd_current | 200 nA | not met: 586.5 nA (29.0 nA analog, 557.5 nA digital supply); 24.9 nA at tt and 6.5 nA at slow | fast | schematic, sequencer as kit cells at transistor level | `signoff sim` of the powerdown bench of commit 30d0148 at each corner, outside CI, not a CI run |
-| cmfb_stability | 45 deg | 70.4 deg (least of 24 loops and currents) | tt, slow, fast | schematic | CI run of 5673834 |
-| loop_stability | 20% | 0.0084%, 0.0061%, 0.023% | tt, slow, fast | schematic | CI run of 5673834 |
-| startup | 100 us | 52.5 us (slowest of 9) | tt, slow, fast | schematic | CI run of 5673834 |
+| f0_tt | 4850 Hz to 5150 Hz | 5012.2 Hz | tt | extracted core | CI run of 50f18ee |
+| f0 | 4850 Hz to 5150 Hz | 5012.2 Hz, 4995.4 Hz, 4999.0 Hz | tt, slow, fast | extracted core | CI run of 50f18ee |
+| f0_mismatch | 4850 Hz to 5150 Hz | not signed off: 23 of 24 samples lie from 4868.9 Hz to 5008.3 Hz; ngspice stopped fast sample 8 at 4.5 ms | tt, slow, fast, 8 samples each | extracted core | CI run of 50f18ee |
+| f0_stretch (printed only) | 4925 Hz to 5075 Hz | 4 of the 23 samples that ran outside (tt sample 1, slow samples 1 and 2, fast sample 1) | tt, slow, fast | extracted core | CI run of 50f18ee |
+| q | 0.6364 to 0.7778 | 0.7037, 0.6955, 0.7065 | tt, slow, fast | extracted core | CI run of 50f18ee |
+| wake | 3% | 0.64%, 0.33%, 0.21% (worst 1 ms window from 2 ms after wake-up to the end) | tt, slow, fast | extracted core | CI run of 50f18ee |
+| hd3 | -40 dBc | -54.5 dBc, -72.5 dBc, -46.2 dBc | tt, slow, fast | extracted core | CI run of 50f18ee |
+| noise | 80 uVrms | 69.6 uVrms | tt | extracted core, from .noise | CI run of 50f18ee |
+| power | 6 uW | 4.10 uW | tt | extracted core | CI run of 50f18ee |
+| pd_current | 200 nA | not met: 586.0 nA (28.6 nA analog, 557.5 nA digital supply) | fast | extracted core, sequencer as kit cells at transistor level | CI run of 50f18ee |
+| cmfb_stability | 45 deg | 68.5 deg (least of 24 loops and currents) | tt, slow, fast | schematic of the core without its wiring | CI run of 50f18ee |
+| loop_stability | 20% | 0.012%, 0.010%, 0.030% | tt, slow, fast | extracted core | CI run of 50f18ee |
+| startup | 100 us | 52.5 us (slowest of 9) | tt, slow, fast | schematic | CI run of 50f18ee |
 | model_f0, model_agreement | 4850 Hz to 5150 Hz, 2% | model not written yet | | | |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus | CI run of 5673834 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | Icarus | CI run of 50f18ee |
 | logic_route, logic_setup, logic_hold | 0, 0 ns, 0 ns | flow script not written yet | | | |
 
-The fast mismatch samples spread from 4893.1 Hz to 5172.1 Hz while tt and slow stay within 4923.6 Hz to 5058.6 Hz; the cause of the fast spread is not found yet, and the row is open (failure note "VCTRL ripple shifts the lock in mismatch samples"). The stopped slow samples are the simulator's fault: ngspice retries a failed step from the diverged Newton iterate, and the kit's models have no voltage limiting (failure note "Whole-circuit transients stop with timestep too small"). Slow sample 3 read 4994.0 Hz over 13.5 ms to 14.5 ms before it stopped at 15.0 ms; samples 4 and 8 stopped at 12.8 ms and 9.6 ms. Every run uses a shunt of 5 fF from each node to ground, which makes a diverging iteration rarer; its effect on the short benches is in the same failure note.
+Every mismatch sample that ran is within the specification's limits, but the row is not signed off, because ngspice stopped one run (fast sample 8 at 4.5 ms): it retries a failed step from the diverged Newton iterate, and the kit's models have no voltage limiting (failure note "Whole-circuit transients stop with timestep too small"). Which runs stop changes with any change of the netlist. Every run uses a shunt of 5 fF from each node to ground, which makes a diverging iteration rarer. The samples lie below their corner's own lock (tt samples 4915.3 Hz to 5007.2 Hz against 5012.2 Hz), and no sample is above the limit since the loop integrator's uncommutated offset was cut (failure note "Uncommutated offset of the loop integrator").
 
-The tuning bench (benches/tuning.sp) runs the bias cell, the V-to-I, both filters and the loop integrator, and reads a sense copy of one tail unit across the loop integrator's enable. No row judges it, so `make test` runs it with `signoff sim` after the sign-off: the tuning current moves by 0.023% at tt, 0.033% at slow and 0.025% at fast (CI run of 5673834, schematic; 57.8% at tt before the loop integrator had its own bias leg, failure note "Loop enable moves the tuning current").
+pd_current is missed by a factor of three. With the sequencer as kit cells at transistor level its 20 flip-flops and 72 gates leak 557 nA at ff, 1.32 V and 70 C, and the analog blocks 29 nA. Meeting the row needs a change of architecture, a power-gated sequencer that keeps only its held-value flag and the output clamps on the supply (failure note "Sequencer leakage above the power-down limit").
 
-The ac bench searches VHOLD for f0 = 5 kHz with the main filter, the replica, the bias cell and the V-to-I as in the product, so Q and noise are judged at the operating point that the lock reaches (VHOLD 0.699 V at tt, 0.852 V at slow, 0.455 V at fast). Block figures measured while designing, outside CI, are in the notes under doc/failures.
+The tuning bench (benches/tuning.sp) runs the bias cell, the V-to-I, both filters and the loop integrator, and reads a sense copy of one tail unit across the loop integrator's enable. No row judges it, so `make test` runs it with `signoff sim` after the sign-off: the tuning current moves by 0.044%, 0.029% and 0.052% at tt, slow and fast (CI run of 50f18ee, extracted core; 57.8% at tt before the loop integrator had its own bias leg, failure note "Loop enable moves the tuning current").
+
+The ac bench searches VHOLD for f0 = 5 kHz with the main filter, the replica, the bias cell and the V-to-I as in the product, so Q and noise are judged at the operating point that the lock reaches (VHOLD 0.708 V at tt, 0.857 V at slow, 0.477 V at fast). Block figures measured while designing, outside CI, are in the notes under doc/failures.
 
 ### Lock
 
 ![VHOLD against time from reset, at tt, slow and fast and in the 24 mismatch samples](doc/plots/vhold.png)
 
-The plot is made by doc/plots/vhold.py (`make plots`) from the lock records of the CI run of 5673834; the three stopped slow samples end where ngspice stopped them. The loop starts when the preset ends, 1.4 ms after reset is released, and READY rises at 14.2 ms. VHOLD moves once a period and is flat in between, and nothing in the loop changes between the preset and READY.
+The plot is made by doc/plots/vhold.py (`make plots`) from the lock records of the CI run of 50f18ee; the stopped fast sample ends where ngspice stopped it. The loop starts when the preset ends, 1.4 ms after reset is released, and READY rises at 14.2 ms. VHOLD moves once a period and is flat in between, and nothing in the loop changes between the preset and READY.
 
-| Figure (lock bench, CI run of 5673834, schematic) | tt | slow | fast |
+| Figure (lock bench, CI run of 50f18ee, extracted core) | tt | slow | fast |
 |---|---|---|---|
-| lock time, VHOLD within 1.5 mV of its final value, from the end of the preset | 4.40 ms | 9.60 ms | 3.00 ms |
-| lock time, slowest mismatch sample | 4.80 ms | 9.80 ms | 3.40 ms |
+| lock time, VHOLD within 1.5 mV of its final value, from the end of the preset | 4.80 ms | 9.80 ms | 3.20 ms |
+| lock time, slowest mismatch sample | 5.00 ms | 10.0 ms | 3.40 ms |
 | LOCK_CYCLES | 12.8 ms | 12.8 ms | 12.8 ms |
-| f0 drift between the last two 1 ms windows | 0.0002% | 0.0056% | 0.0001% |
-| f0 drift, largest of the mismatch samples | 0.0002% | 0.010% | 0.0002% |
-| VHOLD ripple over the last 1 ms | 0.054 mVpp | 0.083 mVpp | 0.014 mVpp |
+| f0 drift between the last two 1 ms windows | 0.0001% | 0.0071% | 0.0002% |
+| f0 drift, largest of the mismatch samples | 0.0004% | 0.010% | 0.0002% |
+| VHOLD ripple over the last 1 ms | 0.13 mVpp | 0.12 mVpp | 0.12 mVpp |
 
-The lock band of 1.5 mV is 0.3% of f0 or less at every corner. The steepest V-to-I is at tt, where the ac bench gives 0.150% of f0 per mV around its 5 kHz point (plus and minus 5 mV), against 0.112% per mV at slow and 0.100% at fast (ac bench decks run outside CI, schematic), so 1.5 mV is worth 0.23% of f0 at tt.
+The lock band of 1.5 mV is 0.3% of f0 or less at every corner. The steepest V-to-I is at tt, where the ac bench gave 0.150% of f0 per mV around its 5 kHz point (plus and minus 5 mV), against 0.112% per mV at slow and 0.100% at fast (ac bench decks run outside CI on the schematic before the layout), so 1.5 mV is worth 0.23% of f0 at tt.
 
 ### Wake-up from a rail
 
@@ -97,16 +99,16 @@ Every case reaches READY (39.4 ms) locked, at the corner's own lock frequency. T
 
 ### Cost of a run
 
-Wall time of one ngspice run on one thread in the CI run of 5673834, from the run folders' file times (8 runs shared 8 cores, so these are wall times, not CPU times):
+Wall time of one ngspice run on one thread in the CI run of 50f18ee, from the run folders' file times. Eight runs shared eight cores, and during the first 20 minutes two hd3 runs outside CI shared them too, so these are wall times, not CPU times.
 
 | Bench | Simulated time | tt | slow | fast |
 |---|---|---|---|---|
-| lock | 15.5 ms | 5.9 min | 5.8 min | 5.6 min |
-| wake | 41 ms | 17.0 min | 17.3 min | 17.1 min |
-| hd3 | 15.5 ms | 6.9 min | 7.7 min | 6.4 min |
-| powerdown | 5 ms | | | 1.4 min |
+| lock | 15.5 ms | 12.2 min | 14.1 min | 12.0 min |
+| wake | 41 ms | 21.5 min | 25.3 min | 23.1 min |
+| hd3 | 15.5 ms | 11.0 min | 11.3 min | 9.4 min |
+| powerdown (sequencer as kit cells) | 5 ms | | | 5.9 min |
 
-The 24 mismatch locks took 5.5 min to 8.1 min each, the three that stopped included. The hold's phase logic is three kit NOR gates, an AND and an AND-OR with no delay cells, because delay cells added about 70% to the CPU time of a lock (failure note "Latches and delay cells in the hold's phase logic").
+The 24 mismatch locks took 3.2 min (the stopped run) to 19.5 min each. The extracted core costs about 1.7 times the schematic's CPU time per simulated millisecond of a lock; its shorted dummy devices account for about 12% of a lock's time and its 2048 extracted capacitors for about 9% (1 ms runs outside CI). signoff runs the mismatch locks before the wake bench, so the wake runs set the end of CI: .ci/run took 3566 s, under the 60 minutes allowed and twice the 30 minutes aimed at. The hold's phase logic is three kit NOR gates, an AND and an AND-OR with no delay cells, because delay cells added about 70% to the CPU time of a lock (failure note "Latches and delay cells in the hold's phase logic").
 
 ## Layout
 
@@ -127,15 +129,17 @@ The extracted figures come from `signoff run signoff/core.toml` on commit e2cfc4
 
 ## Tools and set-up
 
-The project needs the sign-off command `signoff`, which holds every figure to the specification's limits (signoff/filter.limits.toml, an exact copy of the locked file) and prints its verdict on its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Yosys with read_slang built in, the IHP SG13G2 kit under $PDK_ROOT, and Python 3; `make` puts numpy, pytest and matplotlib (requirements.txt) in a venv under build/.
+The project needs the sign-off command `signoff`, which holds every figure to the specification's limits (signoff/filter.limits.toml, an exact copy of the locked file) and prints its verdict on its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. It also needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Yosys with read_slang built in, Magic, a Python with the klayout module named by $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT, and Python 3; `make` puts numpy, pytest and matplotlib (requirements.txt) in a venv under build/.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells and compiles the sequencer, then runs the whole circuit at typical from reset through lock and prints f0, Q and power (the lock bench at tt) |
-| `make test` | the unit tests (pytest) and `make gates-test`, then `signoff run` on every configuration in signoff/, then the list of open items |
+| `make` | netlists the xschem cells, compiles and synthesises the sequencer and draws the core, then runs the whole circuit at typical from reset through lock and prints f0, Q and power (the lock bench at tt) |
+| `make test` | the unit tests (pytest) and `make gates-test`, then `signoff run` on every configuration in signoff/ (the drawn core in signoff/core.toml, the whole filter in signoff/filter.toml), the tuning bench, then the list of open items |
 | `make plots` | redraws doc/plots/vhold.png from the lock records of the last `make test` |
 | `make gates-test` | runs the sequencer's testbench in Icarus around the gate-level netlist and the kit's cell models |
 | `make wake-rail` | the wake-ups from either rail at slow and fast (signoff/records/wake_rail.toml), too long for CI; their results are recorded below |
+| `make crossings` | the short benches and the lock at the crossings of the corner ranges (signoff/records/crossings.toml), outside CI; recorded in doc/crossings.rst |
+| `make layout`, `make core-plot` | draw the core into build/layout/core.gds, and redraw doc/plots/core.png from it |
 
 CI (.ci/run) installs what it uses and runs `make test`.
 
@@ -161,7 +165,8 @@ CLK must run whenever PD is low, and for five rising edges after PD rises: two p
 | xschem/ | leaf cells: ota, cmfb, bias, vtoi, chopper, commutator, loop_ota, hold |
 | spice/ | biquad, replica, core, tune, the sequencer's wrapper (logic) and the top cell nonius |
 | rtl/ | the sequencer, its self-checking testbench, and its synthesis script with the writer of its SPICE netlist |
+| layout/ | the Magic script that draws the core, and the fix-up of the GDS that Magic writes |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items; records/ holds the configuration of the records run outside CI |
 | tests/ | unit tests of the measurements and the sequencer, and planted faults |
-| doc/ | the design review, the notes on design failures, and the plot script with its plot |
+| doc/ | the design review, the crossings record, the notes on design failures, and the plot scripts with their plots |

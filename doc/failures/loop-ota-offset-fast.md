@@ -22,4 +22,4 @@ Fix: ma1 and ma2 became 0.3u x 64u, which lifts the mirror drains to 0.23 V at f
 
 With the fix, the lock bench (`signoff sim signoff/filter.toml lock --corner tt,slow,fast`, schematic, outside CI) gives 5002.0 Hz, 4989.4 Hz and 4987.9 Hz at tt, slow and fast, and the mismatch samples lie within 4935.1 Hz to 5050.4 Hz at tt, 4904.7 Hz to 5015.1 Hz at slow and 4892.7 Hz to 5046.6 Hz at fast. Fast sample 5 moved from 5172.1 Hz to 5046.6 Hz. ngspice stopped tt sample 7 at 2.7 ms and slow samples 2 and 6 at 4.0 ms and at the operating point, so 21 of 24 samples have figures.
 
-On the drawn core (CI run of 56e0011, extracted core, other blocks schematic) the corners lock at 5012.2 Hz, 4995.4 Hz and 4999.0 Hz, and the samples that ran lie within 4915.3 Hz to 5007.2 Hz at tt, 4892.3 Hz to 4974.2 Hz at slow and 4868.9 Hz to 5008.3 Hz at fast, where ngspice stopped sample 8 at 4.5 ms.
+On the drawn core (CI run of 50f18ee, extracted core, other blocks schematic) the corners lock at 5012.2 Hz, 4995.4 Hz and 4999.0 Hz, and the samples that ran lie within 4915.3 Hz to 5007.2 Hz at tt, 4892.3 Hz to 4974.2 Hz at slow and 4868.9 Hz to 5008.3 Hz at fast, where ngspice stopped sample 8 at 4.5 ms.

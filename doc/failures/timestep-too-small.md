@@ -113,3 +113,7 @@ So the remedy of the second round stays, and the three stopped CI runs stay list
 ## With the two-phase hold
 
 The circuit with the two-phase hold and the loop integrator at its full gain throughout still meets the stop. In the first CI run of commit f181544, ngspice stopped slow mismatch samples 3, 4 and 8 of the lock bench (at 15.0 ms, 12.8 ms and 9.6 ms) and the hd3 run at slow (at 4.0 ms); every other lock, wake and hd3 run reached its end. Copies of the stopped hd3 deck, run outside CI, reached 15.5 ms with a step limit of 0.9 us or 0.8 us (HD3 -71.22 dBc and -71.22 dBc) and stopped again at 4.0 ms with a print step of 2 us, so the hd3 deck limits its step to 0.9 us. The stopped lock samples stay with the mismatch row in the open items. The diagnostic ngspice build of the third round, which retried from the last accepted solution, was not on this machine and was not rebuilt, so those three samples have no figure from it.
+
+## On the drawn core
+
+With the whole-circuit benches on the extracted core, a first CI run of commit 56e0011 (cancelled once its hd3 result was known) stopped one lock (fast sample 8, at 4.5 ms, "cause unrecorded") and could not start the hd3 run at tt: its DC operating point failed gmin and source stepping, and the transient operating point that ngspice then tries, in its default 100 ns steps, stopped at the initial timepoint ("trouble with node xdut.xtune.xhold.dv1"). A transient operating point in 10 ns steps started tt but failed at slow (node dv2), and one in 50 ns steps over 10 us started both (`optran 1 1 1 50n 10u 0` in the hd3 deck, checked on copies of the two run folders outside CI). The fast run finds its DC operating point by gmin stepping, so the option leaves it as it was. In the CI run of 50f18ee the two changed runs ran to their end (-54.5 dBc at tt, -72.5 dBc at slow). The lock and wake decks keep the default, because their runs all started; a change there would move the stops to other runs.

@@ -42,4 +42,4 @@ The need depends on the passives' corner and hardly on the transistors or the te
 
 No such current was found within the cell's area. A CTAT part of the form Vgs over R needs about 21 MOhm at 14 nA, which is some 80,000 squares of rppd, and in rhigh it falls at wcs where the need rises. A floor referenced to the clock through a switched capacitor would follow the capacitors, but it puts a 5 kHz ripple on the tuning line of both filters. The floor therefore stays as it is, and the item stays open. This is the second recorded look at it; it changed no circuit.
 
-The functional risk behind the item is a stall at the floor. It has not been met: every lock from the preset at slow starts at the floor and locks, in 8.4 ms to 10.0 ms against the 12.8 ms of LOCK_CYCLES (slow corner and its 8 mismatch samples, CI run of 56e0011, extracted core), and the wake-up from VSS at slow acquires from 0 V and settles 2.2 ms before READY (`make wake-rail` on commit 583e068, schematic).
+The functional risk behind the item is a stall at the floor. It has not been met: every lock from the preset at slow starts at the floor and locks, in 8.4 ms to 10.0 ms against the 12.8 ms of LOCK_CYCLES (slow corner and its 8 mismatch samples, CI run of 50f18ee, extracted core), and the wake-up from VSS at slow acquires from 0 V and settles 2.2 ms before READY (`make wake-rail` on commit 583e068, schematic).
