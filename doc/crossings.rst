@@ -74,11 +74,9 @@ The shortest bench of each block is run, together with the lock of the whole cir
 Run
 ---
 
-The run below predates two changes: the resize of the loop integrator's boosters and p cascodes, and the move of the whole-circuit benches to the drawn core with its resized capacitor units. It has not been repeated on the extracted core, and the item stays in the project's list of open items until it is.
+Every figure in this document comes from the drawn core on its extracted netlist and the other blocks on their schematics, as in CI (the cmfb bench simulates the core's schematic, and the powerdown bench runs the sequencer as kit cells at transistor level). The run is `signoff sim` of the benches below on signoff/records/crossings.toml, on commit a1c9ae9 on 2026-12-23 (the command of `make crossings` with eight workers). The configuration includes signoff/filter.toml and so uses its simulator options (`reltol=1e-4 method=trap convabsstep=10 cshunt=5f`), without mismatch samples. Every deck ran to its end and every measurement found its value.
 
-Every figure in this document comes from the schematic (xschem leaf cells netlisted with junction areas and estimated wire loads, SPICE above them). The run is `make crossings` on commit 0f69bb8, made on 2026-12-22. It runs `signoff sim` on signoff/records/crossings.toml, which includes signoff/filter.toml and so uses its simulator options (`reltol=1e-4 method=trap convabsstep=10 cshunt=5f`), without mismatch samples and on three workers. The whole run took 12.6 minutes of wall time, and each lock took 6.3 to 7.9 minutes on a shared machine. Every deck ran to its end and every measurement found its value. At ss_cold, ss_bcs and ff_wcs the lock, powerdown and tuning decks found no DC operating point, and ngspice fell back to a transient operating point before each ran to its end. The tuning deck does the same at the CI slow corner.
-
-`signoff sim --corner` judges every row at the named corners in place of the row's own corners. It therefore also judges noise and power, which the specification gives at typical only, and pd_current, which it gives at the fast corner (1.32 V, 70 C). It printed noise and power as missed at ff_wcs and exits with status 1, so `make crossings` ends with an error although no row that applies at these crossings is missed. In the table below such figures carry no row.
+`signoff sim --corner` judges every row at the named corners in place of the row's own corners. It therefore also judges noise and power, which the specification gives at typical only, and pd_current, which it gives at the fast corner (1.32 V, 70 C). It printed noise and power as missed at ff_wcs and pd_current as missed at ff_hot_low, and exits with status 1, so `make crossings` ends with an error although no row that applies at these crossings is missed. In the table below such figures carry no row.
 
 Results
 -------
@@ -98,19 +96,19 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ss_cold
      - cmfb
      - least phase margin
-     - 85.0 deg
+     - 83.9 deg
      - 45 deg or more (cmfb_stability)
      - met
    * - ss_cold
      - ac
      - Q
-     - 0.7037
+     - 0.7028
      - 0.6364 to 0.7778 (q)
      - met
    * - ss_cold
      - ac
      - output noise
-     - 69.9 uVrms
+     - 70.8 uVrms
      - 80 uVrms at typical
      - no row
    * - ss_cold
@@ -122,49 +120,49 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ss_cold
      - tuning
      - tuning current move at loop enable
-     - 0.032%
+     - 0.028%
      - none
      - no row
    * - ss_cold
      - powerdown
      - supply current
-     - 1.61 nA
+     - 6.5 nA
      - 200 nA at fast
      - no row
    * - ss_cold
      - lock
      - f0
-     - 4999.8 Hz
+     - 5014.6 Hz
      - 4850 Hz to 5150 Hz (f0)
      - met
    * - ss_cold
      - lock
      - VHOLD overshoot
-     - 0.0052%
+     - 0.0118%
      - 20% or less (loop_stability)
      - met
    * - ss_cold
      - lock
      - supply power
-     - 3.34 uW
+     - 3.45 uW
      - 6 uW at typical
      - no row
    * - ff_hot_low
      - cmfb
      - least phase margin
-     - 72.7 deg
+     - 70.9 deg
      - 45 deg or more (cmfb_stability)
      - met
    * - ff_hot_low
      - ac
      - Q
-     - 0.7022
+     - 0.7027
      - 0.6364 to 0.7778 (q)
      - met
    * - ff_hot_low
      - ac
      - output noise
-     - 68.9 uVrms
+     - 69.4 uVrms
      - 80 uVrms at typical
      - no row
    * - ff_hot_low
@@ -176,49 +174,49 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ff_hot_low
      - tuning
      - tuning current move at loop enable
-     - 0.014%
+     - 0.037%
      - none
      - no row
    * - ff_hot_low
      - powerdown
      - supply current
-     - 73.8 nA
+     - 463.4 nA
      - 200 nA at fast
-     - no row
+     - no row (above the fast limit)
    * - ff_hot_low
      - lock
      - f0
-     - 5006.2 Hz
+     - 4992.7 Hz
      - 4850 Hz to 5150 Hz (f0)
      - met
    * - ff_hot_low
      - lock
      - VHOLD overshoot
-     - 0.0025%
+     - 0.0115%
      - 20% or less (loop_stability)
      - met
    * - ff_hot_low
      - lock
      - supply power
-     - 4.07 uW
+     - 4.12 uW
      - 6 uW at typical
      - no row
    * - ss_bcs
      - cmfb
      - least phase margin
-     - 74.1 deg
+     - 72.4 deg
      - 45 deg or more (cmfb_stability)
      - met
    * - ss_bcs
      - ac
      - Q
-     - 0.7058
+     - 0.7087
      - 0.6364 to 0.7778 (q)
      - met
    * - ss_bcs
      - ac
      - output noise
-     - 60.1 uVrms
+     - 60.4 uVrms
      - 80 uVrms at typical
      - no row
    * - ss_bcs
@@ -230,49 +228,49 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ss_bcs
      - tuning
      - tuning current move at loop enable
-     - 0.022%
+     - 0.036%
      - none
      - no row
    * - ss_bcs
      - powerdown
      - supply current
-     - 2.16 nA
+     - 8.9 nA
      - 200 nA at fast
      - no row
    * - ss_bcs
      - lock
      - f0
-     - 5006.4 Hz
+     - 5018.3 Hz
      - 4850 Hz to 5150 Hz (f0)
      - met
    * - ss_bcs
      - lock
      - VHOLD overshoot
-     - 0.20%
+     - 0.2255%
      - 20% or less (loop_stability)
      - met
    * - ss_bcs
      - lock
      - supply power
-     - 3.18 uW
+     - 3.26 uW
      - 6 uW at typical
      - no row
    * - ff_wcs
      - cmfb
      - least phase margin
-     - 71.0 deg
+     - 68.8 deg
      - 45 deg or more (cmfb_stability)
      - met
    * - ff_wcs
      - ac
      - Q
-     - 0.6991
+     - 0.6951
      - 0.6364 to 0.7778 (q)
      - met
    * - ff_wcs
      - ac
      - output noise
-     - 93.5 uVrms
+     - 94.8 uVrms
      - 80 uVrms at typical
      - no row (above the typical limit)
    * - ff_wcs
@@ -284,35 +282,35 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ff_wcs
      - tuning
      - tuning current move at loop enable
-     - 0.022%
+     - 0.053%
      - none
      - no row
    * - ff_wcs
      - powerdown
      - supply current
-     - 21.0 nA
+     - 126.9 nA
      - 200 nA at fast
      - no row
    * - ff_wcs
      - lock
      - f0
-     - 4973.4 Hz
+     - 4978.9 Hz
      - 4850 Hz to 5150 Hz (f0)
      - met
    * - ff_wcs
      - lock
      - VHOLD overshoot
-     - 0.0070%
+     - 0.0135%
      - 20% or less (loop_stability)
      - met
    * - ff_wcs
      - lock
      - supply power
-     - 6.22 uW
+     - 6.35 uW
      - 6 uW at typical
      - no row (above the typical limit)
 
-The least CMFB margin is in the replica's loop on its X nodes at 150 nA in every case. The start-up bench reads 0 us for the slow supply ramp in every case, because the bias current is already within 5% of its final value when the supply passes 95%. The power-down current is taken with the sequencer as RTL, so it leaves out the flip-flops' leakage as the CI figure does. At ff_hot_low it splits into 25.4 nA from the analog supply and 48.4 nA from the digital supply.
+The power-down current is taken with the sequencer as kit cells at transistor level. At ff_hot_low it is 463.4 nA (438.2 nA from the digital supply), above the 200 nA that the specification sets at the fast corner, for the same cause as the missed pd_current row: the sequencer's flip-flops leak at ff and 70 C. The start-up bench reads 0 us for the slow supply ramp in every case, because the bias current is already within 5% of its final value when the supply passes 95%.
 
 Lock
 ----
@@ -324,42 +322,42 @@ In every case the loop had settled before f0 was taken over the last 1 ms of the
    :widths: 16 16 18 18 16 16
 
    * - Case
-     - VHOLD after lock
+     - VHOLD for 5 kHz (ac bench)
      - Lock time (1.5 mV)
      - f0 drift, last two 1 ms windows
      - VHOLD ripple, last 1 ms
      - f0 error
    * - ss_cold
-     - 0.660 V
-     - 5.20 ms
-     - 0.00015%
-     - 0.049 mVpp
-     - 0.00%
-   * - ff_hot_low
-     - 0.568 V
-     - 4.60 ms
+     - 0.678 V
+     - 5.40 ms
      - 0.00003%
-     - 0.004 mVpp
-     - +0.12%
+     - 0.116 mVpp
+     - +0.29%
+   * - ff_hot_low
+     - 0.579 V
+     - 5.00 ms
+     - 0.00029%
+     - 0.077 mVpp
+     - -0.15%
    * - ss_bcs
-     - 0.546 V
+     - 0.561 V
      - 2.80 ms
-     - 0.00012%
-     - 0.047 mVpp
-     - +0.13%
+     - 0.00011%
+     - 0.155 mVpp
+     - +0.37%
    * - ff_wcs
-     - 0.869 V
-     - 9.00 ms
-     - 0.0036%
-     - 0.090 mVpp
-     - -0.53%
+     - 0.880 V
+     - 10.00 ms
+     - 0.01160%
+     - 0.150 mVpp
+     - -0.42%
 
-ff_wcs is the slowest case, and VHOLD has the longest way to go there, 0.65 V from the preset (0.219 V) to its lock point against 0.33 V to 0.46 V in the other cases. It is within 1.5 mV of its final value from 10.4 ms on, 3.8 ms before READY, and 0.4 mV below it when the test tones start at 12 ms. Its f0 error of -0.53% is the largest of the four, a little beyond the -0.45% of the slow corner in the CI run of commit 5673834.
+ff_wcs is the slowest case, because VHOLD has the longest way to go there from the preset. It is within 1.5 mV of its final value 10.0 ms after the preset ends, 2.8 ms before READY, and its f0 error of -0.42% is the largest of the four.
 
 Noise and power with wcs passives
 ---------------------------------
 
-At ff_wcs the output noise (93.5 uVrms) and the supply power (6.22 uW) are above the limits that the specification sets at typical. No row is missed, because both rows hold at typical only, where CI gives 68.8 uVrms and 4.00 uW.
+At ff_wcs the output noise (94.8 uVrms) and the supply power (6.35 uW) are above the limits that the specification sets at typical. No row is missed, because both rows hold at typical only, where CI gives 69.6 uVrms and 4.10 uW (CI run of 50f18ee). The split below was measured on the schematic of commit 0f69bb8, before the layout.
 
 Copies of the ac bench's deck from the ff_wcs run folder, changed only in the PDK's corner sections and run with ngspice outside the project, separate the transistors from the passives at 1.2 V and 27 C (schematic, same options). The supply current is that of the ac bench at its 5 kHz point (both filters, bias cell and V-to-I, without the loop integrator, the logic and the clock). At ff_wcs it accounts for 5.5 uW of the lock's 6.22 uW.
 
