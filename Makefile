@@ -72,19 +72,20 @@ build/gates/sequencer.json build/gates/sequencer.v &: rtl/sequencer.sv rtl/synth
 	@mkdir -p $(@D)
 	GATES_DIR=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/synth.log -c rtl/synth.tcl
 
+# the core's instance runs from the switched supply of the wrapper's header
 build/gates/sequencer.spice: build/gates/sequencer.json rtl/spice_netlist.py
-	python3 rtl/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+	python3 rtl/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ core=vddd_core
 
 # the rtl's testbench around the gate netlist and the kit's cell models
 # the netlist lost the rtl's parameters, so it gets them back with the rtl's defaults, and a testbench
 # that sets other values fails its checks
 build/gates/sequencer_parameters.v: build/gates/sequencer.v rtl/sequencer.sv
-	sed "s/^module sequencer(/module sequencer #($$(grep -o 'parameter int [A-Z_]* *= *[0-9]*' rtl/sequencer.sv | paste -sd, -)) (/" $< > $@
+	sed "s/^module sequencer(/module sequencer #($$(grep -o 'parameter int [A-Z_]* *= *[0-9]*' rtl/sequencer.sv | sort -u | paste -sd, -)) (/" $< > $@
 	@grep -q '^module sequencer #(parameter' $@ || { echo "$@: no parameters"; rm -f $@; exit 1; }
 
 # icarus warns about every edge path with ifnone in the kit's specify blocks, which it ignores
 build/gates/tb_sequencer.vvp: build/gates/sequencer_parameters.v rtl/tb_sequencer.sv
-	iverilog -g2012 -s tb_sequencer -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
+	iverilog -g2012 -DGATES -s tb_sequencer -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
 		rtl/tb_sequencer.sv 2> $(@D)/iverilog.log || { cat $(@D)/iverilog.log; exit 1; }
 
 gates-test: build/gates/tb_sequencer.vvp

@@ -15,10 +15,11 @@ rinn drive inn 10k
 .control
 save i(vsupply) i(vdigital) xdut.en_bias xdut.en_filter xdut.en_loop ready xdut.isolate
 
-* 2 ns clock edges and a transient operating point in 10 ns steps, because with the sequencer's
+* 1 ns clock edges and a transient operating point in 10 ns steps, because with the sequencer's
 * flip-flops at transistor level the 20 ns edges stopped the run at its first clock edge at tt,
-* and the default transient operating point failed at slow
-alter @vclock[pulse] = [ 0 $&supply 0 2n 2n 99.998u 200u ]
+* 2 ns edges stopped it at fast once the core was power-gated, and the default transient
+* operating point failed at slow
+alter @vclock[pulse] = [ 0 $&supply 0 1n 1n 99.999u 200u ]
 optran 1 1 1 10n 10u 0
 tran 2u 5m 0 2u
 

@@ -3,8 +3,9 @@
 .include spice/sequencer_rtl.sp
 .include benches/whole_circuit.sp
 
-* power-down from 14.5 ms to 24.5 ms
-vpd pd_source 0 pwl(0 0 14.5m 0 14.50002m {vddd} 24.5m {vddd} 24.50002m 0)
+* power-down from 14.5 ms to 24.501 ms. pd falls just after a falling clock edge, where the
+* sequencer sees it a whole period later, the latest wake-up.
+vpd pd_source 0 pwl(0 0 14.5m 0 14.50002m {vddd} 24.501m {vddd} 24.50102m 0)
 
 ecm drive 0 vcm 0 1
 v4p drive t4p sin(0 2.5m 4k 13m)
@@ -18,7 +19,7 @@ rinn t6n inn 10k
 save v(inp) v(inn) v(outp) v(outn) v(xdut.xtune.vhold) v(ready)
 tran 1u 41m 0 1u
 meas tran wake_ready_s when v(ready) = 0.5 rise = 2
-let wake_ready_ms = (wake_ready_s - 24.5m) * 1e3
+let wake_ready_ms = (wake_ready_s - 24.501m) * 1e3
 print wake_ready_ms
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

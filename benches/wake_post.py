@@ -11,7 +11,7 @@ def f0_in(data, start, stop):
     return measure.tone_f0_q(data["time"], data["vin"], data["vout"], start, stop)[0]
 
 
-def figures(folder, before=(13.5e-3, 14.5e-3), wake=24.5e-3, after=2e-3, length=1e-3, final=(40e-3, 41e-3)):
+def figures(folder, before=(13.5e-3, 14.5e-3), wake=24.501e-3, after=2e-3, length=1e-3, final=(40e-3, 41e-3)):
     data = measure.read_columns(os.path.join(folder, "wake.txt"), ["vin", "vout", "vhold"])
     settled = f0_in(data, *final)
 

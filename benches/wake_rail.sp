@@ -6,8 +6,9 @@
 * 1 for the supply rail, 0 for ground
 .param rail=0
 
-* power-down from 14.5 ms to 24.5 ms
-vpd pd_source 0 pwl(0 0 14.5m 0 14.50002m {vddd} 24.5m {vddd} 24.50002m 0)
+* power-down from 14.5 ms to 24.501 ms. pd falls just after a falling clock edge, where the
+* sequencer sees it a whole period later, the latest wake-up.
+vpd pd_source 0 pwl(0 0 14.5m 0 14.50002m {vddd} 24.501m {vddd} 24.50102m 0)
 
 * leakage of a long power-down, compressed into 8 ms: c_int, c_t and c_hold are pulled to the rail
 * through 1 MOhm while the circuit sleeps, and left alone 1 ms before the wake-up
@@ -30,7 +31,7 @@ rinn t6n inn 10k
 save v(inp) v(inn) v(outp) v(outn) v(xdut.xtune.vhold) v(ready)
 tran 1u 42m 0 1u
 meas tran wake_ready_s when v(ready) = 0.5 rise = 2
-let wake_ready_ms = (wake_ready_s - 24.5m) * 1e3
+let wake_ready_ms = (wake_ready_s - 24.501m) * 1e3
 print wake_ready_ms
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

@@ -5,7 +5,7 @@ import os
 import measure
 
 
-def figures(folder, wake=24.5e-3, length=1e-3):
+def figures(folder, wake=24.501e-3, length=1e-3):
     data = measure.read_columns(os.path.join(folder, "wake_rail.txt"), ["vin", "vout", "vhold", "ready"])
     time = data["time"]
     later = time >= wake

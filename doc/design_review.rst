@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
      - Kit flip-flops leak 2 nA to 3 nA each at fast, so the logic can take most of a 100 nA budget.
      - costs margin
      - The power-down budget is 140 nA: 80 nA for the logic and 60 nA for the analog leakage.
-     - powerdown, with the sequencer as kit cells at transistor level. It shows the budget broken: at ff, 1.32 V and 70 C a kit flip-flop leaks 12 nA to 16 nA, and the logic draws 557 nA, so pd_current is missed and open (failure note "Sequencer leakage above the power-down limit")
+     - powerdown, with the sequencer as kit cells at transistor level. It showed the budget broken: at ff, 1.32 V and 70 C a kit flip-flop leaks 12 nA to 16 nA, and the logic drew 557 nA. The sequencer's core is now power-gated (section "Review of the power-gated sequencer" below, failure note "Sequencer leakage above the power-down limit")
    * - R12
      - A lock at slow needs about 17 ms of simulated time, about 3 minutes of CPU.
      - minor
@@ -272,3 +272,47 @@ The two-phase transfer, the loop integrator's own bias leg and the ties changed 
      - sequencer testbench (PD mid-period)
 
 Cases it worked that held: small-step margin (overshoot at most 3.5% at fast in a linear model), the lock from the preset at tt and fast, no step of VHOLD at the hand-over between modes in the model, a wake-up after 10 ms of power-down (f0 0.5% low at worst at fast), the detector's sign from 2133 Hz to 14 kHz of replica f0, PD in either clock phase, and switch charge of at most 0.3 fC an edge (15 uV on 20 pF). It could not decide whether the replica still works at fast with VHOLD at VDD, which `make wake-rail` answers, nor whether an uncommutated offset differs between modes, which the simulation then showed it did (H1).
+
+Review of the power-gated sequencer
+-----------------------------------
+
+The power-down current with the sequencer as kit cells broke the budget of R11 threefold, so the sequencer's core was put behind a supply switch (failure note "Sequencer leakage above the power-down limit"). The change alters the plan's power-down, so before it was signed off a fresh reviewer with only the specification, the plan, its first review and a description of the change with its RTL and wrapper netlist worked its cases in Icarus (the RTL with the core's flip-flops set unknown or random 1 us after its supply is cut, and the wrapper's clamps modelled) and in small ngspice decks of the kit's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - PD rises and CLK stops high just after the fourth rising edge, which the old clock rule allowed. SLEEP changes only at a falling edge, so the core keeps its supply and the power-down current is that of the ungated sequencer.
+     - blocks pd_current under the old rule
+     - The pin table asks for five rising edges of CLK after PD rises and the falling edge that follows. A clock that stops earlier leaves the filter powered down correctly and cuts the core's supply at the next falling edge once CLK returns.
+     - sequencer testbench, CLK stopped high just after the fourth rising edge, and stopped low at the falling edge that follows it
+   * - P2
+     - A PD that falls while CLK is low is seen at the next falling edge, so the bias starts 2.5 to 3.5 periods after PD falls, against 2.0 to 3.0 periods before (100 phases in Icarus). The worst case takes 0.7 ms of the 2 ms that the wake row allows.
+     - costs wake margin
+     - Accepted. The wake bench drops PD 1 us after a falling edge of CLK, the latest case.
+     - wake at every corner
+   * - P3
+     - The switched rail droops at every clock edge of the core, with only the cells' own capacitance on it: from 1.08 V to 0.65 V at slow and 0 C with eleven flip-flops toggling, which leaves 0.09 ns to 0.12 ns on the capture of an always-on flip-flop's output by the core.
+     - costs margin
+     - A 3 pF MIM capacitor (cap_cmim, 44 um square, above the cells) on the switched rail. The reviewer's deck with it gives 0.958 V at the same corner (rerun outside CI). The release flip-flops and the held-value flag share the core's gated clock, so no always-on flip-flop races the core's edges.
+     - the reviewer's droop deck (scratch, outside CI); powerdown at every corner
+   * - P4
+     - The split exists only while the hierarchy is kept and the core has its own rail. A flattened synthesis merges cells across the boundary, and cells in one standard-cell row share one VDD rail and one n-well, which would join the two supplies.
+     - blocks pd_current on the routed block
+     - Synthesis keeps the hierarchy (read_slang with --keep-hierarchy, the two modules renamed back) and the SPICE writer feeds the core's instance from vddd_core. The place-and-route flow must give the core a power domain of its own, with its own rails, well taps and the header.
+     - powerdown on the two-supply netlist; the flow, not built yet (logic_route, logic_setup and logic_hold in the open items)
+   * - P5
+     - With rst_n low from time zero, with no falling edge, SLEEP stays unknown in Icarus until the first falling edge of CLK.
+     - minor
+     - The testbench drives rst_n from high to low, as a reset pin does.
+     - sequencer testbench, reset case
+
+No bench exercised a real loss of the core's state, because the long benches run the RTL through d_cosim. The sequencer's testbench now models the wrapper's clamps and, on the RTL, sets the core's flip-flops unknown, the state register to a state other than its reset state and the PD synchroniser low while the supply is cut; a design whose power register or state register misses the reset fails it.
+
+Cases that held: the entry (ISOLATING at the third rising edge after PD, POWERED_DOWN at the fourth, SLEEP at the next falling edge, with the core's outputs already at the clamps' values); the release without a step, because the core's reset state has the clamps' values; PD pulses from LOCKED of 0.02 to 6 periods at 25 phases, and PD-low pulses during sleep of 0.02 to 3 periods, with no unknown output, no enable pulse shorter than a period, sample and transfer never high together, and WAKING only after a finished lock (LOCK_CYCLES = 8); 120 random runs of PD, rst_n and clock stops at LOCK_CYCLES = 64, and rst_n pulses at 250 offsets and four lengths across the entry and the release; the clock gating without a runt pulse; floating core outputs entering only gates whose other input blocks both paths (an a21oi and a mux2 in the always-on part); metastability of SLEEP's one-stage sampling of PD, which has half a period to settle; a SLEEP that powers up high, which still holds the clamps; the header at 2.84 kOhm at slow, 1.78 kOhm at tt and 1.34 kOhm at fast, leaking 37 pA when off at fast. The reviewer's leakage estimate at fast, 1.32 V and 70 C was 61.3 nA for the wrapper, 57.1 nA for the four always-on flip-flops and 20.5 nA for the always-on gates, 174 nA with the analog leakage and the running clock, against 171.6 nA from the powerdown bench (`signoff sim`, outside CI, schematic).

@@ -4,8 +4,14 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set out $::env(GATES_DIR)
 
 read_liberty -lib $liberty
-read_slang rtl/sequencer.sv --top sequencer
-synth -top sequencer -flatten
+read_slang rtl/sequencer.sv --top sequencer --keep-hierarchy
+synth -top sequencer
+
+# the core and the always-on part stay apart, because they sit on two supplies
+foreach part {core aon} {
+    yosys rename sequencer_$part\$sequencer.$part sequencer_$part
+    yosys chtype -map sequencer_$part\$sequencer.$part sequencer_$part
+}
 
 # kit cells
 dfflibmap -liberty $liberty

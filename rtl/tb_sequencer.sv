@@ -30,11 +30,24 @@ module tb_sequencer;
     localparam int REGISTERED = 8;
     localparam int HISTORY    = 8;
 
+    localparam logic [REGISTERED-1:0] POWERED_DOWN = 8'b00001000;
+
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic pd = 1'b0;
     logic clock_running = 1'b1;
-    wire  en_bias, en_filter, en_loop, copy, copy_late, isolate, preset, ready;
+    wire  en_bias_core, en_filter_core, en_loop_core, copy_core, copy_late_core, isolate_core, preset_core;
+    wire  ready_core, release_n, sleep;
+
+    // the wrapper's output cells, which clamp the outputs until the core is released
+    wire  en_bias   = en_bias_core & release_n;
+    wire  en_filter = en_filter_core & release_n;
+    wire  en_loop   = en_loop_core & release_n;
+    wire  copy      = copy_core & release_n;
+    wire  copy_late = copy_late_core & release_n;
+    wire  isolate   = isolate_core | ~release_n;
+    wire  preset    = preset_core & release_n;
+    wire  ready     = ready_core & release_n;
 
     sequencer #(
         .LOCK_CYCLES(LOCK_CYCLES),
@@ -42,8 +55,9 @@ module tb_sequencer;
         .WAKE_CYCLES(WAKE_CYCLES)
     ) dut (
         .clk(clk), .rst_n(rst_n), .pd(pd),
-        .en_bias(en_bias), .en_filter(en_filter), .en_loop(en_loop),
-        .copy(copy), .copy_late(copy_late), .isolate(isolate), .preset(preset), .ready(ready)
+        .en_bias(en_bias_core), .en_filter(en_filter_core), .en_loop(en_loop_core), .copy(copy_core),
+        .copy_late(copy_late_core), .isolate(isolate_core), .preset(preset_core), .ready(ready_core),
+        .release_n(release_n), .sleep(sleep)
     );
 
     int failures = 0;
@@ -106,6 +120,45 @@ module tb_sequencer;
         end
     end
 
+    // cuts of the core's supply
+    int sleeps = 0;
+
+    always @(posedge sleep) sleeps++;
+
+`ifndef GATES
+    // the core's flip-flops lose their state once its supply is cut. they go unknown, the state
+    // register to a state other than its reset state, and the pd synchroniser to low, the value that
+    // moves the state machine, until the release resets them. the gate netlist names its flip-flops
+    // otherwise, so this runs on the rtl only.
+    always @(posedge sleep) begin
+        #(PERIOD / 100);
+        if (sleep === 1'b1) begin
+            force dut.core.state = dut.core.state.last();
+            force dut.core.count = 'x;
+            force dut.core.pd_meta = 1'b0;
+            force dut.core.pd_sync = 1'b0;
+            force dut.core.powered = 1'bx;
+            force dut.core.en_loop = 1'bx;
+            force dut.core.copy = 1'bx;
+            force dut.core.copy_late = 1'bx;
+            force dut.core.isolate = 1'bx;
+            force dut.core.preset = 1'bx;
+            force dut.core.ready = 1'bx;
+            release dut.core.state;
+            release dut.core.count;
+            release dut.core.pd_meta;
+            release dut.core.pd_sync;
+            release dut.core.powered;
+            release dut.core.en_loop;
+            release dut.core.copy;
+            release dut.core.copy_late;
+            release dut.core.isolate;
+            release dut.core.preset;
+            release dut.core.ready;
+        end
+    end
+`endif
+
     // outputs that move while CLK is stopped
     always @(en_bias or en_filter or en_loop or copy_late or isolate or preset or ready or copy)
         if (!clock_running && rst_n === 1'b1) fail("an output moved while CLK was stopped");
@@ -139,6 +192,8 @@ module tb_sequencer;
             fail("loop restarted before the filters were biased");
         if (previous[ISOLATE] && !isolate && en_loop && loop_isolated < WAKE_CYCLES)
             fail($sformatf("loop connected after %0d cycles behind the isolation", loop_isolated));
+        if (sleep && release_n) fail("core released while its supply is cut");
+        if (sleep && sampled !== POWERED_DOWN) fail("outputs off their power-down values while the core is off");
     endtask
 
     always @(posedge clk) begin
@@ -169,6 +224,7 @@ module tb_sequencer;
     task automatic mark();
         for (int i = 0; i < REGISTERED; i++) changes[i] = 0;
         copies = 0;
+        sleeps = 0;
         copy_first = -1;
         copy_last = -1;
         for (int i = 0; i < 1024; i++) copied_at[i] = 1'b0;
@@ -236,6 +292,12 @@ module tb_sequencer;
 
     task automatic expect_no_copy(input string step);
         if (copies != 0) fail($sformatf("%s: %0d copies, expected none", step, copies));
+    endtask
+
+    task automatic expect_sleep(input string step, input logic value, input int count);
+        if (sleep !== value || sleeps != count)
+            fail($sformatf("%s: supply of the core %s after %0d cuts, expected %s after %0d", step,
+                           sleep ? "cut" : "on", sleeps, value ? "cut" : "on", count));
     endtask
 
     task automatic expect_held(input string step, input real value);
@@ -319,7 +381,7 @@ module tb_sequencer;
         #1;
         count_unknowns();
         run_until(3);
-        expect_outputs("reset", '0);
+        expect_outputs("reset", POWERED_DOWN);
 
         // acquisition after reset
         mark();
@@ -334,7 +396,8 @@ module tb_sequencer;
         pd = 1'b1;
         run_until(start + 40);
         check_entry("entry", start, 1'b1);
-        expect_outputs("power-down", 8'b00001000);
+        expect_outputs("power-down", POWERED_DOWN);
+        expect_sleep("power-down", 1'b1, 1);
         held = vhold;
 
         // wake-up
@@ -342,6 +405,7 @@ module tb_sequencer;
         start = cycle;
         pd = 1'b0;
         check_wake("wake-up", start);
+        expect_sleep("wake-up", 1'b0, 0);
         if (f0_error(held) > F0_TOLERANCE || f0_error(held) < -F0_TOLERANCE)
             fail("power-down held an untuned value");
 
@@ -355,7 +419,8 @@ module tb_sequencer;
         clock_running = 1'b0;
         held = vhold;
         #(50 * PERIOD);
-        expect_outputs("clock stopped after PD", 8'b00001000);
+        expect_outputs("clock stopped after PD", POWERED_DOWN);
+        expect_sleep("clock stopped after PD", 1'b1, 1);
         expect_held("clock stopped after PD", held);
         clock_running = 1'b1;
         run_until(cycle + 10);
@@ -364,6 +429,29 @@ module tb_sequencer;
         start = cycle;
         pd = 1'b0;
         check_wake("wake-up after clock stop", start);
+
+        // CLK stopped high after the fourth edge after PD, so the core keeps its supply until the next falling edge
+        run_until(cycle + 5);
+        mark();
+        start = cycle;
+        pd = 1'b1;
+        run_until(start + 4);
+        clock_running = 1'b0;
+        held = vhold;
+        #(50 * PERIOD);
+        expect_outputs("clock stopped high after PD", POWERED_DOWN);
+        expect_sleep("clock stopped high after PD", 1'b0, 0);
+        expect_held("clock stopped high after PD", held);
+        clock_running = 1'b1;
+        @(negedge clk);
+        #(PERIOD / 8);
+        expect_sleep("clock restarted after PD", 1'b1, 1);
+        run_until(cycle + 10);
+        check_entry("clock stopped high after PD", start, 1'b1);
+        mark();
+        start = cycle;
+        pd = 1'b0;
+        check_wake("wake-up after a stop high", start);
 
         // PD pulses that end before the entry does
         for (int length = 1; length <= 2; length++) begin
@@ -385,6 +473,7 @@ module tb_sequencer;
             expect_edge(step, READY, 1, 1'b1, loop_start + LOCK_CYCLES);
             expect_copy_count(step, loop_start + 1, loop_start + LOCK_CYCLES, LOCK_CYCLES);
             expect_copy_count(step, start + 1, cycle, 3 + cycle - loop_start);
+            expect_sleep(step, 1'b0, 0);
         end
 
         // PD during the wake wait, at its first and its last cycle, then a preset at the next wake-up
@@ -480,7 +569,7 @@ module tb_sequencer;
         mark();
         rst_n = 1'b0;
         #1;
-        expect_outputs("reset while locked", '0);
+        expect_outputs("reset while locked", POWERED_DOWN);
         run_until(cycle + 3);
         expect_no_copy("reset while locked");
         mark();
@@ -512,7 +601,9 @@ module tb_sequencer;
         expect_power("PD during preset", 0, 1'b1, start + 3);
         expect_edge("PD during preset", PRESET, 0, 1'b1, start + 3);
         expect_edge("PD during preset", PRESET, 1, 1'b0, start + 6);
-        expect_edge("PD during preset", ISOLATE, 0, 1'b1, start + 6);
+        expect_edge("PD during preset", ISOLATE, 0, 1'b0, start + 3);
+        expect_edge("PD during preset", ISOLATE, 1, 1'b1, start + 6);
+        expect_sleep("PD during preset", 1'b1, 1);
         expect_power("PD during preset", 1, 1'b0, start + 7);
         expect_changes("PD during preset", EN_LOOP, 0);
         expect_changes("PD during preset", COPY_LATE, 0);
@@ -532,7 +623,8 @@ module tb_sequencer;
         start = cycle;
         rst_n = 1'b1;
         run_until(start + 20);
-        expect_outputs("PD through reset", '0);
+        expect_outputs("PD through reset", POWERED_DOWN);
+        expect_sleep("PD through reset", 1'b1, 1);
         expect_changes("PD through reset", EN_BIAS, 0);
         mark();
         start = cycle;

@@ -104,3 +104,74 @@ def test_garbled_input_fails(tmp_path):
 def test_empty_kit_fails(tmp_path):
     code, lines, error = run(tmp_path, netlist(DIVIDER), kit="* nothing\n")
     assert code != 0 and lines == []
+
+
+def hierarchy():
+    design = netlist(DIVIDER)
+    design["modules"]["top"]["attributes"] = {"top": "00000000000000000000000000000001"}
+    design["modules"]["top"]["cells"] = {
+        "part": {"type": "child", "connections": {"a": [2], "y": [3]}},
+    }
+    design["modules"]["child"] = {
+        "attributes": {},
+        "ports": {"y": {"direction": "output", "bits": [2]}, "a": {"direction": "input", "bits": [3]}},
+        "cells": {"$auto$1": {"type": "inv", "connections": {"A": [3], "Y": [2]}}},
+        "netnames": {"a": {"hide_name": 0, "bits": [3]}, "y": {"hide_name": 0, "bits": [2]}},
+    }
+    return design
+
+
+def run_switched(tmp_path, content, *switched):
+    source = tmp_path / "netlist.json"
+    source.write_text(json.dumps(content))
+    library = tmp_path / "kit.spice"
+    library.write_text(KIT)
+    output = tmp_path / "out.spice"
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(library), str(output), *switched],
+                            capture_output=True, text=True)
+    lines = output.read_text().splitlines() if output.exists() else []
+    return result.returncode, [line for line in lines if not line.startswith("*")], result.stderr
+
+
+def test_module_instances_follow_their_port_order(tmp_path):
+    code, lines, error = run_switched(tmp_path, hierarchy())
+    assert code == 0, error
+    assert lines == [
+        ".subckt child y a vddd vss",
+        "x1 y a vddd vss inv",
+        ".ends child",
+        ".subckt top clk q vddd vss",
+        "x1 q clk vddd vss child",
+        ".ends top",
+    ]
+
+
+def test_switched_instance_gets_its_own_supply(tmp_path):
+    code, lines, error = run_switched(tmp_path, hierarchy(), "part=vddd_part")
+    assert code == 0, error
+    assert lines[3:] == [
+        ".subckt top clk q vddd vddd_part vss",
+        "x1 q clk vddd_part vss child",
+        ".ends top",
+    ]
+    assert lines[:3] == [".subckt child y a vddd vss", "x1 y a vddd vss inv", ".ends child"]
+
+
+@pytest.mark.parametrize("switched, message", [
+    ("nopart=vddd_part", "nopart"),
+    ("part", "INSTANCE=SUPPLY"),
+    ("part=vss", "vss"),
+    ("part=vddd part", "vddd part"),
+])
+def test_faulty_switched_supplies_fail(tmp_path, switched, message):
+    code, lines, error = run_switched(tmp_path, hierarchy(), switched)
+    assert code != 0 and message in error
+    assert lines == []
+
+
+def test_two_modules_without_a_top_fail(tmp_path):
+    design = hierarchy()
+    design["modules"]["top"]["attributes"] = {}
+    code, lines, error = run_switched(tmp_path, design)
+    assert code != 0 and "top" in error
+    assert lines == []

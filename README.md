@@ -26,7 +26,7 @@ After reset the sequencer presets the three hold capacitors (C_int, C_T and C_HO
 
 VHOLD moves once per clock period. While CLK is low, C_int (which carries VCTRL and its 10 kHz ripple) is joined to the transfer capacitor C_T; while CLK is high, C_T is joined to C_HOLD, so VHOLD takes a share of the difference at each rising edge and is flat in between. The two phases come from cross-coupled kit NOR gates, so neither switch closes before the other has opened. Whenever the copy is off (preset, wake wait, power-down), C_T stays joined to C_HOLD. The loop integrator runs at one gain from the preset through READY, so the held value does not step when the count ends.
 
-At PD the copy stops after the transfer of its last sample, C_int is isolated while the loop still runs for one cycle, and then the loop, filters and bias are switched off. At wake-up with a held value the bias and filters start from VHOLD, C_int stays isolated for WAKE_CYCLES while the replica and the loop integrator start, and the loop then runs the full LOCK_CYCLES count again before READY, because a long power-down can leave the held voltages at a rail. A wake-up without a held value, or after a PD that came before READY, presets first.
+At PD the copy stops after the transfer of its last sample, C_int is isolated while the loop still runs for one cycle, and then the loop, filters and bias are switched off. At the next falling edge of CLK the sequencer cuts the supply of its own core (the state machine, counter and output registers) with a thick-oxide PMOS header in its wrapper. Only the held-value flag, the switch's control and the release of the core's reset stay on, and the wrapper's output cells clamp every output at its power-down value until the core is released again, two rising edges after its supply returns. At wake-up with a held value the bias and filters start from VHOLD, C_int stays isolated for WAKE_CYCLES while the replica and the loop integrator start, and the loop then runs the full LOCK_CYCLES count again before READY, because a long power-down can leave the held voltages at a rail. A wake-up without a held value, or after a PD that came before READY, presets first.
 
 | Parameter | Value | Time at 5 kHz |
 |---|---|---|
@@ -34,7 +34,7 @@ At PD the copy stops after the transfer of its last sample, C_int is isolated wh
 | LOCK_CYCLES | 64 | 12.8 ms |
 | WAKE_CYCLES | 8 | 1.6 ms |
 
-In simulation the sequencer sits between the kit cells of its wrapper (spice/logic.sp), which are at transistor level in every bench. The powerdown bench runs the sequencer itself as kit standard cells at transistor level too, synthesised from the RTL by Yosys (`make gates`), so that pd_current includes the leakage of its flip-flops and gates. The lock, wake and hd3 benches keep the RTL through d_cosim, because the gate-level sequencer at transistor level costs more CPU than the whole analog circuit in their long transients and makes ngspice's stops at clock edges more frequent (failure note "Power-down bench with the gate-level sequencer stopped at tt and slow").
+In simulation the sequencer sits between the kit cells of its wrapper (spice/logic.sp), which are at transistor level in every bench. The powerdown bench runs the sequencer itself as kit standard cells at transistor level too, synthesised from the RTL by Yosys (`make gates`) with its core and its always-on part kept apart, and written to SPICE with the core on the switched supply, so that pd_current includes the leakage of its flip-flops and gates and the cut of the core's supply. The lock, wake and hd3 benches keep the RTL through d_cosim, because the gate-level sequencer at transistor level costs more CPU than the whole analog circuit in their long transients and makes ngspice's stops at clock edges more frequent (failure note "Power-down bench with the gate-level sequencer stopped at tt and slow").
 
 ## Results
 
@@ -156,7 +156,7 @@ CI (.ci/run) installs what it uses and runs `make test`.
 | RST_N | input | asynchronous reset, active low |
 | READY | output | filter tuned and valid |
 
-CLK must run whenever PD is low, and for five rising edges after PD rises: two pass PD through its synchroniser, and one more covers a PD that misses the setup time of an edge. A clock stopped at either level leaves one of the two hold switches open, so VHOLD keeps its value while the clock is stopped, although VCTRL runs to a rail; the loop then has to recover when the clock returns. The tolerance of CLK's duty cycle is not derived yet; every figure above was taken at 50%.
+CLK must run whenever PD is low, and after PD rises for five rising edges and the falling edge that follows: two edges pass PD through its synchroniser, two more isolate C_int and switch the analog blocks off, one covers a PD that misses the setup time of an edge, and the falling edge cuts the supply of the sequencer's core. A clock that stops earlier leaves the filter powered down correctly, but the core keeps its supply and its leakage. At wake-up the sequencer sees PD low at the next falling edge of CLK. A clock stopped at either level leaves one of the two hold switches open, so VHOLD keeps its value while the clock is stopped, although VCTRL runs to a rail; the loop then has to recover when the clock returns. The tolerance of CLK's duty cycle is not derived yet; every figure above was taken at 50%.
 
 ## Files
 

@@ -43,3 +43,7 @@ The powerdown deck gives the clock 2 ns edges (an `alter` of the shared clock so
 | fast | 586.5 nA | 29.0 nA | 557.5 nA |
 
 The fast figure misses the specification's 200 nA (failure note "Sequencer leakage above the power-down limit"). Each stop falls by chance on one edge, so this remedy is shown on whole runs at the three corners only, and a change to the circuit, the netlist or the corners can bring a stop back. The gate-level sequencer stays out of the long benches for this reason and for its cost.
+
+## After the power gating
+
+With the sequencer's core behind its header, the powerdown deck with 2 ns clock edges stopped at fast at 600 us, a rising clock edge ("timestep too small", "trouble with node vdd"). On copies of that run folder, a 1 us step limit stopped it at 1.1 ms (the falling edge that cuts the core's supply) and 5 ns edges at 300 us, while 1 ns edges ran to the end. The deck now uses 1 ns edges, and runs at all three corners (`signoff sim` of the powerdown bench outside CI, schematic).

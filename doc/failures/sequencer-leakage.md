@@ -18,8 +18,14 @@ Summed over the netlist, the flip-flops leak 244 nA to 322 nA and the other cell
 
 ## Fix
 
-None is chosen yet, and pd_current stays open. Trimming a few flip-flops from the logic is unlikely to close a gap of this size. What remains is a change of architecture, for example a header that cuts the supply of the counter and the output registers during power-down while a few retention bits (state and the held-value flag) stay on, or retention latches in thick-oxide devices. Any of them must keep the wake-up sequence and the reset test of the sequencer's testbench.
+The sequencer is power-gated. Its core (state machine, counter, PD synchroniser and output registers, 17 flip-flops and 61 other cells) runs from vddd_core, which a thick-oxide PMOS header in the wrapper (sg13_hv_pmos, 10 um by 0.45 um) cuts at the falling clock edge after the core reaches POWERED_DOWN. An always-on part keeps four flip-flops (the held-value flag, the switch's control and a two-stage release of the core's reset) and seven gates. The wrapper's output buffers became AND and OR gates that clamp the outputs at their power-down values until the core is released, and two more AND gates clamp copy and copy_late ahead of the phase generator. Each clamp blocks both the pull-up and the pull-down path of the gate that sees a floating input, so the off core draws nothing through them. The core's reset state is POWERED_DOWN, so its outputs come out of reset at the clamps' values. Every sequence keeps its cycle timing when PD changes while CLK is high. A PD that falls while CLK is low is now seen at the next falling edge, one period later than before, because the core's own synchroniser is off until then.
 
-## Budget of a power-gated sequencer
+Trimming flip-flops could not close the gap, and retention latches would have needed thick-oxide logic that the kit's cell library does not have. The header option was estimated at 146 nA to 157 nA before it was built, and simulates as follows (`signoff sim` of the powerdown bench outside CI, before commit, schematic of the wrapper and the sequencer's kit cells).
 
-A rough budget for the header option, from the leakage table above and the RTL run's split (estimate, not simulated): the always-on part keeps three flip-flops (the held-value flag, the sleep request and the release of the gated part's reset, 37 nA to 48 nA), about nine isolation gates that hold the outputs at their power-down values (about 20 nA), and the wrapper's kit cells as today (60.4 nA from VDDD in the RTL run), beside 29 nA of analog leakage. That is 146 nA to 157 nA against the 200 nA limit, with a thick-oxide header whose own leakage is far below 1 nA. The change adds a power domain, moves the wake-up by about three clock cycles and needs the plan's review, so it is not made here.
+| Corner | pd_current | VDD | VDDD |
+|---|---|---|---|
+| tt | 7.9 nA | 1.9 nA | 6.0 nA |
+| slow | 2.2 nA | 0.4 nA | 1.8 nA |
+| fast | 171.6 nA | 28.8 nA | 142.8 nA |
+
+At fast the always-on part and the wrapper draw 142.8 nA, against 557.5 nA before. The change was reviewed before it was signed off (design review, section "Review of the power-gated sequencer").
