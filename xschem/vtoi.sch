@@ -164,7 +164,7 @@ C {lab_pin.sym} 240 1100 0 1 {name=l82 lab=pb}
 C {lab_pin.sym} 280 1130 0 0 {name=l83 lab=x}
 C {lab_pin.sym} 280 1100 0 0 {name=l84 lab=vddc}
 T {feed, 14 units, 170 nA, reaches 100 nA of output at slow} 250 1145 0 0 0.2 0.2 {}
-T {pmos bias, floor and output} -40 1230 0 0 0.3 0.3 {}
+T {pmos bias and output diode} -40 1230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M20 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1290 0 0 {name=l85 lab=pbs}
@@ -186,55 +186,166 @@ C {lab_pin.sym} 500 1320 0 1 {name=l94 lab=pb}
 C {lab_pin.sym} 540 1350 0 0 {name=l95 lab=pb}
 C {lab_pin.sym} 540 1320 0 0 {name=l96 lab=vddc}
 T {bias diode, 12 nA} 510 1365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1320 0 0 {name=M23 l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1320 0 0 {name=M27 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 800 1290 0 0 {name=l97 lab=vddc}
-C {lab_pin.sym} 760 1320 0 1 {name=l98 lab=pb}
-C {lab_pin.sym} 800 1350 0 0 {name=l99 lab=fl0_1}
-C {lab_pin.sym} 800 1320 0 0 {name=l100 lab=vddc}
-T {floor, a stack of 4 units gives 3 nA; repeat the stack to raise the floor} 770 1365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1320 0 0 {name=M24 l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {lab_pin.sym} 800 1290 0 0 {name=l113 lab=itune}
+C {lab_pin.sym} 760 1320 0 1 {name=l114 lab=itune}
+C {lab_pin.sym} 800 1350 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 800 1320 0 0 {name=l116 lab=vss}
+T {tuned unit diode, pulls itune to vss in power-down} 770 1365 0 0 0.2 0.2 {}
+T {floor: the output unit sits i1 r below a diode of 13 units, so it carries i1 exp(i1 r / n ut) / 13. The step follows rhigh as the replica's need does, and the fall of rhigh with temperature offsets the ptat rise of i1} -40 1450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=M28 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 1290 0 0 {name=l101 lab=fl0_1}
-C {lab_pin.sym} 1020 1320 0 1 {name=l102 lab=pb}
-C {lab_pin.sym} 1060 1350 0 0 {name=l103 lab=fl0_2}
-C {lab_pin.sym} 1060 1320 0 0 {name=l104 lab=vddc}
-T {floor stack} 1030 1365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1320 0 0 {name=M25 l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {lab_pin.sym} 20 1510 0 0 {name=l125 lab=fb}
+C {lab_pin.sym} -20 1540 0 1 {name=l126 lab=iref}
+C {lab_pin.sym} 20 1570 0 0 {name=l127 lab=fs1}
+C {lab_pin.sym} 20 1540 0 0 {name=l128 lab=vss}
+T {i1, two stacks of two units, 22 nA at tt. A stack drifts less with the supply than one unit, and the floor amplifies that drift} -10 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M29 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1320 1290 0 0 {name=l105 lab=fl0_2}
-C {lab_pin.sym} 1280 1320 0 1 {name=l106 lab=pb}
-C {lab_pin.sym} 1320 1350 0 0 {name=l107 lab=fl0_3}
-C {lab_pin.sym} 1320 1320 0 0 {name=l108 lab=vddc}
-T {floor stack} 1290 1365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=M26 l=5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {lab_pin.sym} 280 1510 0 0 {name=l129 lab=fs1}
+C {lab_pin.sym} 240 1540 0 1 {name=l130 lab=iref}
+C {lab_pin.sym} 280 1570 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 280 1540 0 0 {name=l132 lab=vss}
+T {series unit} 250 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=M30 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1510 0 0 {name=l109 lab=fl0_3}
-C {lab_pin.sym} -20 1540 0 1 {name=l110 lab=pb}
-C {lab_pin.sym} 20 1570 0 0 {name=l111 lab=itune}
-C {lab_pin.sym} 20 1540 0 0 {name=l112 lab=vddc}
-T {floor stack} -10 1585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M27 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {lab_pin.sym} 540 1510 0 0 {name=l133 lab=fb}
+C {lab_pin.sym} 500 1540 0 1 {name=l134 lab=iref}
+C {lab_pin.sym} 540 1570 0 0 {name=l135 lab=fs2}
+C {lab_pin.sym} 540 1540 0 0 {name=l136 lab=vss}
+T {second stack} 510 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1540 0 0 {name=M31 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 1510 0 0 {name=l113 lab=itune}
-C {lab_pin.sym} 240 1540 0 1 {name=l114 lab=itune}
-C {lab_pin.sym} 280 1570 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 280 1540 0 0 {name=l116 lab=vss}
-T {tuned unit diode, pulls itune to vss in power-down} 250 1585 0 0 0.2 0.2 {}
-T {wire loads} -40 1670 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 0 {name=l117 lab=itune}
-C {lab_pin.sym} 0 1790 0 0 {name=l118 lab=vss}
-T {runs to every ota tail} -10 1805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1760 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 1730 0 0 {name=l119 lab=x}
-C {lab_pin.sym} 260 1790 0 0 {name=l120 lab=vss}
-T {local} 250 1805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1760 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1730 0 0 {name=l121 lab=vhold}
-C {lab_pin.sym} 520 1790 0 0 {name=l122 lab=vss}
-T {from the hold cell} 510 1805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1760 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 1730 0 0 {name=l123 lab=iref}
-C {lab_pin.sym} 780 1790 0 0 {name=l124 lab=vss}
-T {from the bias cell} 770 1805 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1510 0 0 {name=l137 lab=fs2}
+C {lab_pin.sym} 760 1540 0 1 {name=l138 lab=iref}
+C {lab_pin.sym} 800 1570 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 800 1540 0 0 {name=l140 lab=vss}
+T {series unit} 770 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 1540 0 0 {name=R5 w=0.5e-6 l=99.4e-6 model=rhigh body=vss spiceprefix=X b=8 m=1}
+C {lab_pin.sym} 1040 1510 0 0 {name=l141 lab=fa}
+C {lab_pin.sym} 1040 1570 0 0 {name=l142 lab=fb}
+T {about 2.9 Mohm, 63 mV at tt} 1030 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1540 0 0 {name=M32 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 1510 0 0 {name=l143 lab=vddc}
+C {lab_pin.sym} 1280 1540 0 1 {name=l144 lab=fb}
+C {lab_pin.sym} 1320 1570 0 0 {name=l145 lab=itune}
+C {lab_pin.sym} 1320 1540 0 0 {name=l146 lab=vddc}
+T {output unit, 14 nA at tt} 1290 1585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=M33 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1730 0 0 {name=l147 lab=vddc}
+C {lab_pin.sym} -20 1760 0 1 {name=l148 lab=fa}
+C {lab_pin.sym} 20 1790 0 0 {name=l149 lab=fa}
+C {lab_pin.sym} 20 1760 0 0 {name=l150 lab=vddc}
+T {diode, 13 units in weak inversion} -10 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1760 0 0 {name=M34 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 1730 0 0 {name=l151 lab=vddc}
+C {lab_pin.sym} 240 1760 0 1 {name=l152 lab=fa}
+C {lab_pin.sym} 280 1790 0 0 {name=l153 lab=fa}
+C {lab_pin.sym} 280 1760 0 0 {name=l154 lab=vddc}
+T {diode unit} 250 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=M35 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1730 0 0 {name=l155 lab=vddc}
+C {lab_pin.sym} 500 1760 0 1 {name=l156 lab=fa}
+C {lab_pin.sym} 540 1790 0 0 {name=l157 lab=fa}
+C {lab_pin.sym} 540 1760 0 0 {name=l158 lab=vddc}
+T {diode unit} 510 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=M36 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 800 1730 0 0 {name=l159 lab=vddc}
+C {lab_pin.sym} 760 1760 0 1 {name=l160 lab=fa}
+C {lab_pin.sym} 800 1790 0 0 {name=l161 lab=fa}
+C {lab_pin.sym} 800 1760 0 0 {name=l162 lab=vddc}
+T {diode unit} 770 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=M37 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1730 0 0 {name=l163 lab=vddc}
+C {lab_pin.sym} 1020 1760 0 1 {name=l164 lab=fa}
+C {lab_pin.sym} 1060 1790 0 0 {name=l165 lab=fa}
+C {lab_pin.sym} 1060 1760 0 0 {name=l166 lab=vddc}
+T {diode unit} 1030 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1760 0 0 {name=M38 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 1730 0 0 {name=l167 lab=vddc}
+C {lab_pin.sym} 1280 1760 0 1 {name=l168 lab=fa}
+C {lab_pin.sym} 1320 1790 0 0 {name=l169 lab=fa}
+C {lab_pin.sym} 1320 1760 0 0 {name=l170 lab=vddc}
+T {diode unit} 1290 1805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=M39 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 1950 0 0 {name=l171 lab=vddc}
+C {lab_pin.sym} -20 1980 0 1 {name=l172 lab=fa}
+C {lab_pin.sym} 20 2010 0 0 {name=l173 lab=fa}
+C {lab_pin.sym} 20 1980 0 0 {name=l174 lab=vddc}
+T {diode unit} -10 2025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1980 0 0 {name=M40 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 1950 0 0 {name=l175 lab=vddc}
+C {lab_pin.sym} 240 1980 0 1 {name=l176 lab=fa}
+C {lab_pin.sym} 280 2010 0 0 {name=l177 lab=fa}
+C {lab_pin.sym} 280 1980 0 0 {name=l178 lab=vddc}
+T {diode unit} 250 2025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1980 0 0 {name=M41 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1950 0 0 {name=l179 lab=vddc}
+C {lab_pin.sym} 500 1980 0 1 {name=l180 lab=fa}
+C {lab_pin.sym} 540 2010 0 0 {name=l181 lab=fa}
+C {lab_pin.sym} 540 1980 0 0 {name=l182 lab=vddc}
+T {diode unit} 510 2025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1980 0 0 {name=M42 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 800 1950 0 0 {name=l183 lab=vddc}
+C {lab_pin.sym} 760 1980 0 1 {name=l184 lab=fa}
+C {lab_pin.sym} 800 2010 0 0 {name=l185 lab=fa}
+C {lab_pin.sym} 800 1980 0 0 {name=l186 lab=vddc}
+T {diode unit} 770 2025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1980 0 0 {name=M43 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1060 1950 0 0 {name=l187 lab=vddc}
+C {lab_pin.sym} 1020 1980 0 1 {name=l188 lab=fa}
+C {lab_pin.sym} 1060 2010 0 0 {name=l189 lab=fa}
+C {lab_pin.sym} 1060 1980 0 0 {name=l190 lab=vddc}
+T {diode unit} 1030 2025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1980 0 0 {name=M44 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 1950 0 0 {name=l191 lab=vddc}
+C {lab_pin.sym} 1280 1980 0 1 {name=l192 lab=fa}
+C {lab_pin.sym} 1320 2010 0 0 {name=l193 lab=fa}
+C {lab_pin.sym} 1320 1980 0 0 {name=l194 lab=vddc}
+T {diode unit} 1290 2025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M45 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2170 0 0 {name=l195 lab=vddc}
+C {lab_pin.sym} -20 2200 0 1 {name=l196 lab=fa}
+C {lab_pin.sym} 20 2230 0 0 {name=l197 lab=fa}
+C {lab_pin.sym} 20 2200 0 0 {name=l198 lab=vddc}
+T {diode unit} -10 2245 0 0 0.2 0.2 {}
+T {wire loads} -40 2430 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2520 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2490 0 0 {name=l117 lab=itune}
+C {lab_pin.sym} 0 2550 0 0 {name=l118 lab=vss}
+T {runs to every ota tail} -10 2565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 2520 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 260 2490 0 0 {name=l119 lab=x}
+C {lab_pin.sym} 260 2550 0 0 {name=l120 lab=vss}
+T {local} 250 2565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 2520 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 2490 0 0 {name=l121 lab=vhold}
+C {lab_pin.sym} 520 2550 0 0 {name=l122 lab=vss}
+T {from the hold cell} 510 2565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 2520 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 780 2490 0 0 {name=l123 lab=iref}
+C {lab_pin.sym} 780 2550 0 0 {name=l124 lab=vss}
+T {from the bias cell} 770 2565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 2520 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1040 2490 0 0 {name=l199 lab=fa}
+C {lab_pin.sym} 1040 2550 0 0 {name=l200 lab=vss}
+T {diode row and resistor} 1030 2565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 2520 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1300 2490 0 0 {name=l201 lab=fb}
+C {lab_pin.sym} 1300 2550 0 0 {name=l202 lab=vss}
+T {local} 1290 2565 0 0 0.2 0.2 {}
