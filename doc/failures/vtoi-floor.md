@@ -43,3 +43,54 @@ The need depends on the passives' corner and hardly on the transistors or the te
 No such current was found within the cell's area. A CTAT part of the form Vgs over R needs about 21 MOhm at 14 nA, which is some 80,000 squares of rppd, and in rhigh it falls at wcs where the need rises. A floor referenced to the clock through a switched capacitor would follow the capacitors, but it puts a 5 kHz ripple on the tuning line of both filters. The floor therefore stays as it is, and the item stays open. This is the second recorded look at it; it changed no circuit.
 
 The functional risk behind the item is a stall at the floor. It has not been met: every lock from the preset at slow starts at the floor and locks, in 8.4 ms to 10.0 ms against the 12.8 ms of LOCK_CYCLES (slow corner and its 8 mismatch samples, CI run of 50f18ee, extracted core), and the wake-up from VSS at slow acquires from 0 V and settles 2.2 ms before READY (`make wake-rail` on commit 583e068, schematic).
+
+## Floor referenced to rhigh
+
+A third look replaced the PTAT floor stack with a floor that rises with the sheet resistance of rhigh, as the replica's need does (commit 42926a7). One 4u x 4u PMOS output unit sits beside a diode of 13 equal units, and its gate is held below theirs by the drop of a current I1 across R5, a 2.9 MOhm rhigh. In weak inversion the output unit carries I1 exp(I1 R5 / n UT) / 13. I1 comes from two stacks of two series 4u x 16u NMOS units on iref and is 21.6 nA at tt, where the drop is 63 mV. I1 is a PTAT current over rppd, so the drop follows the ratio of rhigh to rppd, which is 13% higher at wcs and 17% lower at bcs than at typical. rhigh falls with temperature, so the drop rises by 15% from 0 C to 70 C while I1 rises by 35%, and the exponent offsets most of the PTAT rise of the prefactor. A single sink unit in place of the stacks made the floor rise about twice as much over the supply range in the trial decks, because the exponent amplifies any change of I1 with its drain voltage. R5 adds 0.9 mm of 0.5 um rhigh to the 15.4 mm that the cell's dividers use, and the new devices are 14 PMOS units of 4u x 4u and four NMOS units of 4u x 16u. Every new path from the supply runs from the switched rail vddc, and the sinks' gate is iref, so the floor is cut in power-down with the rest of the cell.
+
+The figures below are from scratch decks outside CI, in the style of the second look, on commit 0ff11d8 (before) and commit 42926a7 (after): the bias cell and the V-to-I on their schematics, the drawn core on its extracted netlist (capacitance only, as in CI), the project's [spice] options, seed 1, and the replica driven differentially through 10 kOhm per side. The floor is the V-to-I's output with VHOLD at 0 V, need and ceiling are the ideal currents into a 4u x 16u NMOS diode that put the replica at 2.5 kHz and 4.5 kHz, and need and ceiling do not depend on the V-to-I. They lie a little above the second look's figures, which were taken on the core's schematic before its capacitor units were resized for the drawn core.
+
+| condition | floor before | replica f0 on it | floor after | replica f0 on it | need (2.5 kHz) | ceiling (4.5 kHz) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 10.5 nA | 2497 Hz | 14.3 nA | 3025 Hz | 10.6 nA | 30.5 nA |
+| slow (ss, wcs, 1.08 V, 0 C) | 9.6 nA | 2116 Hz | 14.8 nA | 2712 Hz | 12.8 nA | 53.0 nA |
+| fast (ff, bcs, 1.32 V, 70 C) | 15.3 nA | 3843 Hz | 17.6 nA | 4148 Hz | 6.9 nA | 20.5 nA |
+| ss, bcs, 1.2 V, 27 C | 12.8 nA | 3307 Hz | 12.8 nA | 3304 Hz | 8.6 nA | 21.1 nA |
+| ff, wcs, 1.2 V, 27 C | 9.3 nA | 2047 Hz | 17.6 nA | 2935 Hz | 13.0 nA | 50.2 nA |
+| ss, typical passives, 1.08 V, 0 C | 10.7 nA | 2621 Hz | 13.6 nA | 3025 Hz | 10.0 nA | 30.0 nA |
+| ff, typical passives, 1.08 V, 70 C | 14.5 nA | 3165 Hz | 20.5 nA | 3764 Hz | 9.3 nA | 30.1 nA |
+
+The new floor lies between need and ceiling in all seven conditions, and the replica sits between 2.7 kHz and 4.2 kHz on it. The tightest margins are at slow, where the floor is 16% above the need, and at fast, where it is 14% below the ceiling. Moved one at a time from tt, the factors act on the floor as follows (same decks).
+
+| change from tt | floor before | floor after |
+|---|---|---|
+| 0 C, 70 C | 9.2 nA, 13.3 nA | 13.9 nA, 16.5 nA |
+| 1.08 V, 1.32 V | 10.9 nA, 10.3 nA | 13.7 nA, 15.0 nA |
+| ss, ff | 11.4 nA, 10.2 nA | 14.4 nA, 15.0 nA |
+| wcs passives, bcs passives | 9.5 nA, 11.8 nA | 16.2 nA, 12.3 nA |
+
+Mismatch widens the floor's spread. Thirty seeds of the kit's mismatch sections (seeds 1 to 30, bias cell and V-to-I only) gave 14.84 nA with a standard deviation of 1.51 nA at slow, with one sample at 12.66 nA, just under the need of 12.77 nA, and 17.65 nA with a standard deviation of 1.06 nA at fast, largest 20.12 nA, under the ceiling. Most of the spread is iref's own (2.5% at slow), which the exponent amplifies about threefold. Twice the number of diode and output units left it unchanged.
+
+The floor is added to the tuning current at every VHOLD, so the lock points move down.
+
+| figure | before | after | source |
+|---|---|---|---|
+| V-to-I output at VHOLD = 0.7085 V, tt | 40.1 nA | 43.8 nA | scratch deck above |
+| VHOLD for 5 kHz, tt, slow, fast | 0.709 V, 0.857 V, 0.477 V | 0.682 V, 0.842 V, 0.429 V | ac bench, `signoff sim signoff/filter.toml ac --corner C --samples 0` |
+| Q and output noise at tt | 0.7037, 69.57 uVrms | 0.7037, 69.57 uVrms | ac bench, as above |
+| main f0 slope at its 5 kHz point (plus and minus 5 mV), tt, slow, fast | 0.149, 0.113, 0.105% per mV | 0.132, 0.106, 0.085% per mV | scratch AC decks |
+| supply current of the bias cell and the V-to-I in power-down, fast, 1.32 V, 70 C | 5.425 nA | 5.426 nA | scratch transient, 2 ms |
+
+At fast the lock point is now 0.19 V above VPRESET (0.24 V). The added current is 25 nA at tt (I1 and the higher floor), 30 nW. The floor is a DC current without switching, and the ac bench's noise did not change in its fourth digit. The whole-circuit lock after the change (`signoff sim signoff/filter.toml lock --corner C --samples 0` on commit 42926a7, extracted core, outside CI) locked at every corner.
+
+| lock bench, commit 42926a7 | tt | slow | fast |
+|---|---|---|---|
+| f0 | 5013.0 Hz | 5000.3 Hz | 5000.2 Hz |
+| tone Q | 0.7058 | 0.6975 | 0.7089 |
+| lock time from the end of the preset | 5.0 ms | 9.8 ms | 4.0 ms |
+| f0 drift between the last two 1 ms windows | 0.0001% | 0.0086% | under 0.0001% |
+| supply power | 4.13 uW | | |
+
+One other candidate was judged in the same decks and failed. A PTAT plus CTAT sum took the old PTAT floor and a current set by the gate-source voltage of a 1u x 10u NMOS held across a resistor by a follower. That voltage is only 97 mV to 210 mV at these currents and moves more with process than with temperature. With the resistor in rhigh no share and scale of the two currents puts the sum between need and ceiling at all seven conditions, and the best misses by 3.5%. With it in rppd the best sum keeps a margin of 3% each way, and its CTAT share would need over 60 mm of 0.5 um rppd. A floor referenced to the clock through a switched capacitor was not simulated again, for the reason given in the second look.
+
+The floor of commit 42926a7 meets design review R10 at every corner and crossing in these decks, and mismatch leaves a small tail below the need at slow. This is the third recorded look at the floor, and the first that changed the circuit.
