@@ -81,7 +81,7 @@ The floor is added to the tuning current at every VHOLD, so the lock points move
 | main f0 slope at its 5 kHz point (plus and minus 5 mV), tt, slow, fast | 0.149, 0.113, 0.105% per mV | 0.132, 0.106, 0.085% per mV | scratch AC decks |
 | supply current of the bias cell and the V-to-I in power-down, fast, 1.32 V, 70 C | 5.425 nA | 5.426 nA | scratch transient, 2 ms |
 
-At fast the lock point is now 0.19 V above VPRESET (0.24 V). The added current is 25 nA at tt (I1 and the higher floor), 30 nW. The floor is a DC current without switching, and the ac bench's noise did not change in its fourth digit. The whole-circuit lock after the change (`signoff sim signoff/filter.toml lock --corner C --samples 0` at tt, slow and fast, and the same on signoff/records/crossings.toml at the two crossings, on commit 42926a7, extracted core, outside CI) locked in every case. The figures before are those of the CI run of 50f18ee and of the crossings record (commit a1c9ae9).
+At fast the lock point is now 0.19 V above VPRESET (0.24 V). The added current is 25 nA at tt (I1 and the higher floor), 30 nW. The floor is a DC current without switching, and the ac bench's noise did not change in its fourth digit. The whole-circuit lock after the change (`signoff sim signoff/filter.toml lock --corner C --samples 0` at tt, slow and fast, and the same on signoff/records/crossings.toml at the four crossings, on commit 42926a7, extracted core, outside CI) locked in every case. The figures before are those of the CI run of 50f18ee and of the crossings record (commit a1c9ae9).
 
 | lock bench | f0 before | f0 after | lock time before | lock time after | f0 drift after |
 |---|---|---|---|---|---|
@@ -90,8 +90,10 @@ At fast the lock point is now 0.19 V above VPRESET (0.24 V). The added current i
 | fast | 4999.0 Hz | 5000.2 Hz | 3.20 ms | 4.00 ms | under 0.0001% |
 | ss, bcs, 1.2 V, 27 C | 5018.3 Hz | 5018.3 Hz | 2.80 ms | 2.80 ms | under 0.0001% |
 | ff, wcs, 1.2 V, 27 C | 4978.9 Hz | 4981.6 Hz | 10.00 ms | 10.40 ms | 0.017% |
+| ss, typical passives, 1.08 V, 0 C | 5014.6 Hz | 5015.1 Hz | 5.40 ms | 5.60 ms | 0.0001% |
+| ff, typical passives, 1.08 V, 70 C | 4992.7 Hz | 4995.6 Hz | 5.00 ms | 6.20 ms | under 0.0001% |
 
-The lock time is counted from the end of the preset, and READY rises 12.8 ms after it. The flatter V-to-I costs up to 0.8 ms of lock time, and the slowest case, ff with wcs passives, settles 2.4 ms before READY. Supply power at tt is 4.13 uW (4.10 uW in the CI run of 50f18ee). The tuning bench at tt gives a tuning current move of 0.034% at the loop's enable (`signoff sim signoff/filter.toml tuning --corner tt --samples 0`, 0.044% in the CI run of 50f18ee).
+The lock time is counted from the end of the preset, and READY rises 12.8 ms after it. The flatter V-to-I costs up to 1.2 ms of lock time (ff, typical passives, 1.08 V, 70 C), and the slowest case, ff with wcs passives, settles 2.4 ms before READY. Supply power at tt is 4.13 uW (4.10 uW in the CI run of 50f18ee). The tuning bench at tt gives a tuning current move of 0.034% at the loop's enable (`signoff sim signoff/filter.toml tuning --corner tt --samples 0`, 0.044% in the CI run of 50f18ee).
 
 One other candidate was judged in the same decks and failed. A PTAT plus CTAT sum took the old PTAT floor and a current set by the gate-source voltage of a 1u x 10u NMOS held across a resistor by a follower. That voltage is only 97 mV to 210 mV at these currents and moves more with process than with temperature. With the resistor in rhigh no share and scale of the two currents puts the sum between need and ceiling at all seven conditions, and the best misses by 3.5%. With it in rppd the best sum keeps a margin of 3% each way, and its CTAT share would need over 60 mm of 0.5 um rppd. A floor referenced to the clock through a switched capacitor was not simulated again, for the reason given in the second look.
 
