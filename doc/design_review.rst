@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
    * - R10
      - As I_TUNE goes to zero the replica's output and the detector's signal vanish, so an offset of the wrong sign can hold VCTRL at the rail.
      - blocks f0 where it occurs
-     - The V-to-I adds a floor current mirrored from the bias cell (10.5 nA at tt, 9.8 nA at slow, 15.3 nA at fast, schematic), and reset presets C_int and C_HOLD. The floor keeps the replica's f0 at half the clock frequency or above at tt and fast, but not at slow (2132 Hz) nor at ff with wcs passives (2065 Hz). The need follows the passives' corner (12.6 nA at slow, 6.6 nA at fast for 2.5 kHz) while the floor is PTAT over rppd, so no ratio of the present mirror serves both ends; a temperature-flat floor of 14 nA to 16 nA would, and none of that size was found (scratch AC decks outside CI, schematic). This is still open, although every lock from the preset at slow acquires from the floor in time.
+     - The V-to-I adds a floor current, and reset presets C_int and C_HOLD. The first floor, a PTAT current over rppd, left the replica at 2132 Hz at slow and 2065 Hz at ff with wcs passives, because the need follows the passives' corner. The floor is now referenced to rhigh: one PMOS output unit sits the drop of a PTAT current across a 2.9 MOhm rhigh below a diode of 13 units, so it rises at wcs as the need does and is nearly flat in temperature. It puts the replica at 2712 Hz to 4148 Hz at the three corners and the four crossings of the corner ranges, between the need for 2.5 kHz and the ceiling for 4.5 kHz in each (scratch AC decks outside CI, schematic, extracted core). In 30 mismatch draws of the bias cell and the V-to-I at slow one sample lies 0.9% below the need (failure note "Slow acquisition from a low floor current", third look).
      - lock from the preset at every corner; startup
    * - R11
      - Kit flip-flops leak 2 nA to 3 nA each at fast, so the logic can take most of a 100 nA budget.
@@ -263,7 +263,7 @@ The two-phase transfer, the loop integrator's own bias leg and the ties changed 
    * - H6
      - The V-to-I floor puts the replica at 2133 Hz at slow, below half the clock, although the detector keeps the right sign.
      - minor
-     - Still open (vtoi-floor in the open items).
+     - Fixed by the floor referenced to rhigh of row R10: 2712 Hz at slow.
      - lock at slow; `make wake-rail` from VSS at slow
    * - H7
      - A PD that misses the setup time of a rising edge is caught one edge later, so the power-down follows the fifth rising edge, not the fourth.
@@ -313,6 +313,6 @@ The power-down current with the sequencer as kit cells broke the budget of R11 t
      - The testbench drives rst_n from high to low, as a reset pin does.
      - sequencer testbench, reset case
 
-No bench exercised a real loss of the core's state, because the long benches run the RTL through d_cosim. The sequencer's testbench now models the wrapper's clamps and, on the RTL, sets the core's flip-flops unknown, the state register to a state other than its reset state and the PD synchroniser low while the supply is cut; a design whose power register or state register misses the reset fails it.
+No bench exercised a real loss of the core's state, because the long benches run the RTL through d_cosim. The sequencer's testbench now models the wrapper's clamps and, on the RTL, sets the core's flip-flops unknown, the state register to a state other than its reset state and the PD synchroniser low while the supply is cut; a design whose power register or state register misses the reset fails it. A whole-circuit deck with the sequencer as kit cells at transistor level (the powerdown bench's run folder of commit f27300b at tt, PD from 0.3 ms to 3.001 ms, outside CI, schematic) followed the RTL's sequence through a real loss of the core's state: preset from 0.6 ms, isolation at 0.8 ms, the analog blocks off at 1.0 ms, the core's supply cut at 1.1 ms and its rail below half the supply by 1.43 ms, 6 nA from VDDD while off, the supply back at 3.1 ms, the release at 3.4 ms and a new preset at 3.6 ms, with the switched rail no lower than 1.06 V at the core's clock edges. A run of the same kind through a lock and a wake-up with a held value stopped at 1.4 ms ("timestep too small"), so the wake-up with a held value was shown on the RTL only.
 
 Cases that held: the entry (ISOLATING at the third rising edge after PD, POWERED_DOWN at the fourth, SLEEP at the next falling edge, with the core's outputs already at the clamps' values); the release without a step, because the core's reset state has the clamps' values; PD pulses from LOCKED of 0.02 to 6 periods at 25 phases, and PD-low pulses during sleep of 0.02 to 3 periods, with no unknown output, no enable pulse shorter than a period, sample and transfer never high together, and WAKING only after a finished lock (LOCK_CYCLES = 8); 120 random runs of PD, rst_n and clock stops at LOCK_CYCLES = 64, and rst_n pulses at 250 offsets and four lengths across the entry and the release; the clock gating without a runt pulse; floating core outputs entering only gates whose other input blocks both paths (an a21oi and a mux2 in the always-on part); metastability of SLEEP's one-stage sampling of PD, which has half a period to settle; a SLEEP that powers up high, which still holds the clamps; the header at 2.84 kOhm at slow, 1.78 kOhm at tt and 1.34 kOhm at fast, leaking 37 pA when off at fast. The reviewer's leakage estimate at fast, 1.32 V and 70 C was 61.3 nA for the wrapper, 57.1 nA for the four always-on flip-flops and 20.5 nA for the always-on gates, 174 nA with the analog leakage and the running clock, against 171.6 nA from the powerdown bench (`signoff sim`, outside CI, schematic).
