@@ -74,9 +74,9 @@ The shortest bench of each block is run, together with the lock of the whole cir
 Run
 ---
 
-Every figure in this document comes from the drawn core on its extracted netlist and the other blocks on their schematics, as in CI (the cmfb bench simulates the core's schematic, and the powerdown bench runs the sequencer as kit cells at transistor level). The run is `signoff sim` of the benches below on signoff/records/crossings.toml, on commit a1c9ae9 on 2026-12-23 (the command of `make crossings` with eight workers). The configuration includes signoff/filter.toml and so uses its simulator options (`reltol=1e-4 method=trap convabsstep=10 cshunt=5f`), without mismatch samples. Every deck ran to its end and every measurement found its value.
+Every figure in this document comes from the drawn core on its extracted netlist and the other blocks on their schematics, as in CI (the cmfb bench simulates the core's schematic, and the powerdown bench runs the sequencer as kit cells at transistor level). The run is `signoff sim` of the benches below on signoff/records/crossings.toml, on commit d0bfc0d on 2026-12-23 (`make crossings`, three workers, beside four runs of `make wake-rail`). The configuration includes signoff/filter.toml and so uses its simulator options (`reltol=1e-4 method=trap convabsstep=10 cshunt=5f`), without mismatch samples. Every deck ran to its end and every measurement found its value, except the powerdown deck at ff_hot_low, which signoff ended at the bench's time-out of the time, 20 minutes; that deck was then run to its end by ngspice on a copy of its run folder, with the same deck, models and options (27.5 minutes of one core), and its figure is the one in the table. The powerdown bench's time-out is now 45 minutes.
 
-`signoff sim --corner` judges every row at the named corners in place of the row's own corners. It therefore also judges noise and power, which the specification gives at typical only, and pd_current, which it gives at the fast corner (1.32 V, 70 C). It printed noise and power as missed at ff_wcs and pd_current as missed at ff_hot_low, and exits with status 1, so `make crossings` ends with an error although no row that applies at these crossings is missed. In the table below such figures carry no row.
+`signoff sim --corner` judges every row at the named corners in place of the row's own corners. It therefore also judges noise and power, which the specification gives at typical only, and pd_current, which it gives at the fast corner (1.32 V, 70 C). It printed noise and power as missed at ff_wcs and pd_current as not measured at ff_hot_low (the time-out above), and exits with status 1, so `make crossings` ends with an error although no row that applies at these crossings is missed. In the table below such figures carry no row.
 
 Results
 -------
@@ -120,31 +120,31 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ss_cold
      - tuning
      - tuning current move at loop enable
-     - 0.028%
+     - 0.059%
      - none
      - no row
    * - ss_cold
      - powerdown
      - supply current
-     - 6.5 nA
+     - 2.2 nA
      - 200 nA at fast
      - no row
    * - ss_cold
      - lock
      - f0
-     - 5014.6 Hz
+     - 5015.1 Hz
      - 4850 Hz to 5150 Hz (f0)
      - met
    * - ss_cold
      - lock
      - VHOLD overshoot
-     - 0.0118%
+     - 0.0121%
      - 20% or less (loop_stability)
      - met
    * - ss_cold
      - lock
      - supply power
-     - 3.45 uW
+     - 3.47 uW
      - 6 uW at typical
      - no row
    * - ff_hot_low
@@ -174,31 +174,31 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ff_hot_low
      - tuning
      - tuning current move at loop enable
-     - 0.037%
+     - 0.032%
      - none
      - no row
    * - ff_hot_low
      - powerdown
      - supply current
-     - 463.4 nA
+     - 138.1 nA
      - 200 nA at fast
-     - no row (above the fast limit)
+     - no row
    * - ff_hot_low
      - lock
      - f0
-     - 4992.7 Hz
+     - 4995.2 Hz
      - 4850 Hz to 5150 Hz (f0)
      - met
    * - ff_hot_low
      - lock
      - VHOLD overshoot
-     - 0.0115%
+     - 0.0166%
      - 20% or less (loop_stability)
      - met
    * - ff_hot_low
      - lock
      - supply power
-     - 4.12 uW
+     - 4.18 uW
      - 6 uW at typical
      - no row
    * - ss_bcs
@@ -228,13 +228,13 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ss_bcs
      - tuning
      - tuning current move at loop enable
-     - 0.036%
+     - 0.033%
      - none
      - no row
    * - ss_bcs
      - powerdown
      - supply current
-     - 8.9 nA
+     - 2.9 nA
      - 200 nA at fast
      - no row
    * - ss_bcs
@@ -246,13 +246,13 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ss_bcs
      - lock
      - VHOLD overshoot
-     - 0.2255%
+     - 0.2254%
      - 20% or less (loop_stability)
      - met
    * - ss_bcs
      - lock
      - supply power
-     - 3.26 uW
+     - 3.29 uW
      - 6 uW at typical
      - no row
    * - ff_wcs
@@ -270,7 +270,7 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ff_wcs
      - ac
      - output noise
-     - 94.8 uVrms
+     - 94.7 uVrms
      - 80 uVrms at typical
      - no row (above the typical limit)
    * - ff_wcs
@@ -282,35 +282,35 @@ A row applies where the specification holds it at every corner. Q, f0, CMFB stab
    * - ff_wcs
      - tuning
      - tuning current move at loop enable
-     - 0.053%
+     - 0.035%
      - none
      - no row
    * - ff_wcs
      - powerdown
      - supply current
-     - 126.9 nA
+     - 37.6 nA
      - 200 nA at fast
      - no row
    * - ff_wcs
      - lock
      - f0
-     - 4978.9 Hz
+     - 4981.6 Hz
      - 4850 Hz to 5150 Hz (f0)
      - met
    * - ff_wcs
      - lock
      - VHOLD overshoot
-     - 0.0135%
+     - 0.0173%
      - 20% or less (loop_stability)
      - met
    * - ff_wcs
      - lock
      - supply power
-     - 6.35 uW
+     - 6.40 uW
      - 6 uW at typical
      - no row (above the typical limit)
 
-The power-down current is taken with the sequencer as kit cells at transistor level. At ff_hot_low it is 463.4 nA (438.2 nA from the digital supply), above the 200 nA that the specification sets at the fast corner, for the same cause as the missed pd_current row: the sequencer's flip-flops leak at ff and 70 C. The start-up bench reads 0 us for the slow supply ramp in every case, because the bias current is already within 5% of its final value when the supply passes 95%.
+The power-down current is taken with the sequencer as kit cells at transistor level. With the sequencer's core behind its header, the highest is 138.1 nA at ff_hot_low (25.4 nA from the analog supply, 112.7 nA from the digital supply: the always-on flip-flops and gates, the wrapper and the clock's drivers), below the 200 nA that the specification sets at the fast corner; before the power gating it was 463.4 nA there (commit a1c9ae9). The start-up bench reads 0 us for the slow supply ramp in every case, because the bias current is already within 5% of its final value when the supply passes 95%.
 
 Lock
 ----
@@ -328,36 +328,36 @@ In every case the loop had settled before f0 was taken over the last 1 ms of the
      - VHOLD ripple, last 1 ms
      - f0 error
    * - ss_cold
-     - 0.678 V
-     - 5.40 ms
-     - 0.00003%
-     - 0.116 mVpp
-     - +0.29%
+     - 0.660 V
+     - 5.60 ms
+     - 0.00016%
+     - 0.114 mVpp
+     - +0.30%
    * - ff_hot_low
-     - 0.579 V
-     - 5.00 ms
-     - 0.00029%
-     - 0.077 mVpp
-     - -0.15%
+     - 0.520 V
+     - 6.20 ms
+     - 0.00005%
+     - 0.109 mVpp
+     - -0.10%
    * - ss_bcs
      - 0.561 V
      - 2.80 ms
-     - 0.00011%
+     - 0.00008%
      - 0.155 mVpp
      - +0.37%
    * - ff_wcs
-     - 0.880 V
-     - 10.00 ms
-     - 0.01160%
-     - 0.150 mVpp
-     - -0.42%
+     - 0.851 V
+     - 10.40 ms
+     - 0.01684%
+     - 0.185 mVpp
+     - -0.37%
 
-ff_wcs is the slowest case, because VHOLD has the longest way to go there from the preset. It is within 1.5 mV of its final value 10.0 ms after the preset ends, 2.8 ms before READY, and its f0 error of -0.42% is the largest of the four.
+ff_wcs is the slowest case, because VHOLD has the longest way to go there from the preset. It is within 1.5 mV of its final value 10.4 ms after the preset ends, 2.4 ms before READY, but it still creeps up: 0.38 mV from 13 ms to 14 ms and 0.18 mV from 14 ms to 15 ms, halving each millisecond, so about 0.2 mV remain after the tone window. With about 0.1% of f0 per mV of VHOLD (the ac bench at slow and fast), that leaves f0 within about 0.02% of its final value, the size of the drift between the last two windows. Its f0 error of -0.37% is, with ss_bcs's +0.37%, the largest of the four. In the other three cases VHOLD moved by 0.06 mV or less from 12 ms to 15 ms.
 
 Noise and power with wcs passives
 ---------------------------------
 
-At ff_wcs the output noise (94.8 uVrms) and the supply power (6.35 uW) are above the limits that the specification sets at typical. No row is missed, because both rows hold at typical only, where CI gives 69.6 uVrms and 4.10 uW (CI run of 50f18ee). The split below was measured on the schematic of commit 0f69bb8, before the layout.
+At ff_wcs the output noise (94.7 uVrms) and the supply power (6.40 uW) are above the limits that the specification sets at typical. No row is missed, because both rows hold at typical only, where CI gives 69.6 uVrms and 4.10 uW (CI run of 50f18ee). The split below was measured on the schematic of commit 0f69bb8, before the layout.
 
 Copies of the ac bench's deck from the ff_wcs run folder, changed only in the PDK's corner sections and run with ngspice outside the project, separate the transistors from the passives at 1.2 V and 27 C (schematic, same options). The supply current is that of the ac bench at its 5 kHz point (both filters, bias cell and V-to-I, without the loop integrator, the logic and the clock). At ff_wcs it accounts for 5.5 uW of the lock's 6.22 uW.
 

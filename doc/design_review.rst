@@ -263,7 +263,7 @@ The two-phase transfer, the loop integrator's own bias leg and the ties changed 
    * - H6
      - The V-to-I floor puts the replica at 2133 Hz at slow, below half the clock, although the detector keeps the right sign.
      - minor
-     - Fixed by the floor referenced to rhigh of row R10: 2712 Hz at slow.
+     - Fixed by the floor referenced to rhigh of row R10: 2712 Hz at slow. Every lock from the preset at slow acquires; the wake-up from VSS at slow in `make wake-rail` of commit d0bfc0d stopped in ngspice at 26.0 ms, and a copy of that deck with a 0.9 us step limit woke up and locked to 4999.8 Hz (diagnosis outside `signoff`, extracted core).
      - lock at slow; `make wake-rail` from VSS at slow
    * - H7
      - A PD that misses the setup time of a rising edge is caught one edge later, so the power-down follows the fifth rising edge, not the fourth.

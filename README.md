@@ -86,16 +86,17 @@ The lock band of 1.5 mV is 0.3% of f0 or less at every corner. The steepest V-to
 
 ### Wake-up from a rail
 
-A power-down of seconds can leave C_int, C_T and C_HOLD at a rail. `make wake-rail` locks the whole circuit, pulls the three capacitors to one rail through 1 MOhm during the 10 ms power-down (a stand-in for a long leak, in the bench only), and wakes up; READY rises 14.9 ms after PD falls. It is too long for CI. Results on the circuit of commit 583e068, schematic, run outside CI:
+A power-down of seconds can leave C_int, C_T and C_HOLD at a rail. `make wake-rail` locks the whole circuit, pulls the three capacitors to one rail through 1 MOhm during the 10 ms power-down (a stand-in for a long leak, in the bench only), and wakes up; READY rises 15.1 ms after PD falls, at 39.6 ms. It is too long for CI. Results of `make wake-rail` on commit d0bfc0d, extracted core, run outside CI:
 
 | Corner, rail | VHOLD at wake-up | VHOLD within 1.5 mV of its final value | f0 in the 1 ms after READY | next 1 ms | drift |
 |---|---|---|---|---|---|
-| slow, VSS | 0.000 V | 37.2 ms | 4977.1 Hz | 4977.4 Hz | 0.008% |
-| slow, VDD | 1.080 V | 31.2 ms | 4977.7 Hz | 4977.7 Hz | 0.0001% |
-| fast, VSS | 0.017 V | 30.2 ms | 5018.8 Hz | 5018.8 Hz | 0.0001% |
-| fast, VDD | 1.318 V | 29.8 ms | 5018.8 Hz | 5018.8 Hz | 0.0001% |
+| slow, VSS | 0.000 V | not reached: ngspice stopped the run at 26.0 ms ("timestep too small") | | | |
+| slow, VSS, step limit 0.9 us (diagnosis) | 0.000 V | 37.4 ms | 4999.8 Hz | 5000.3 Hz | 0.009% |
+| slow, VDD | 1.080 V | 32.0 ms | 5000.6 Hz | 5000.6 Hz | 0.0006% |
+| fast, VSS | 0.017 V | 31.4 ms | 5000.2 Hz | 5000.2 Hz | 0.00005% |
+| fast, VDD | 1.318 V | 29.8 ms | 5000.2 Hz | 5000.2 Hz | 0.0001% |
 
-Every case reaches READY (39.4 ms) locked, at the corner's own lock frequency. The slowest, slow from VSS, settles 2.2 ms before READY.
+The run from VSS at slow stopped 1.5 ms after the wake-up, while VHOLD was still at 0 V, in the way of the stops of the failure note "Whole-circuit transients stop with timestep too small"; the record counts it as failed. A copy of its run folder with the step limit lowered from 1 us to 0.9 us, the remedy that the hd3 deck uses, ran to its end with ngspice outside `signoff` (diagnosis, not the project's deck): VHOLD stays at 0 V until 2.5 ms after the wake-up, while the loop integrator acquires from the floor current, then rises to 0.199 V at 28 ms and 0.707 V at 32 ms and is within 1.5 mV of its final value 2.2 ms before READY. Every case that ran reaches READY locked, with f0 from 4999.8 Hz to 5000.6 Hz.
 
 ### Cost of a run
 

@@ -117,3 +117,7 @@ The circuit with the two-phase hold and the loop integrator at its full gain thr
 ## On the drawn core
 
 With the whole-circuit benches on the extracted core, a first CI run of commit 56e0011 (cancelled once its hd3 result was known) stopped one lock (fast sample 8, at 4.5 ms, "cause unrecorded") and could not start the hd3 run at tt: its DC operating point failed gmin and source stepping, and the transient operating point that ngspice then tries, in its default 100 ns steps, stopped at the initial timepoint ("trouble with node xdut.xtune.xhold.dv1"). A transient operating point in 10 ns steps started tt but failed at slow (node dv2), and one in 50 ns steps over 10 us started both (`optran 1 1 1 50n 10u 0` in the hd3 deck, checked on copies of the two run folders outside CI). The fast run finds its DC operating point by gmin stepping, so the option leaves it as it was. In the CI run of 50f18ee the two changed runs ran to their end (-54.5 dBc at tt, -72.5 dBc at slow). The lock and wake decks keep the default, because their runs all started; a change there would move the stops to other runs.
+
+## Wake-up from a rail
+
+`make wake-rail` on commit d0bfc0d (extracted core, outside CI) stopped the wake-up from VSS at slow at 26.0 ms, 1.5 ms after PD fell, with "timestep too small ... cause unrecorded", while VHOLD was still at 0 V and the loop integrator was acquiring from the floor current; the other three cases ran to their end. A copy of the run folder with the step limit lowered from 1 us to 0.9 us ran to its end (READY at 39.6 ms, f0 4999.8 Hz), which shows that the circuit wakes from VSS at slow and that this stop is the simulator's, as in the sections above. The record keeps the failed run; the deck is unchanged, because the change was shown on this one deck only.
