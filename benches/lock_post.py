@@ -5,7 +5,7 @@ import os
 
 import measure
 
-# lock band on VHOLD, 0.23% of f0 at tt, the steepest corner (0.150% per mV in the ac bench)
+# lock band on VHOLD, 0.20% of f0 at tt, the steepest corner (0.132% per mV around the 5 kHz point)
 LOCK_BAND_V = 1.5e-3
 
 

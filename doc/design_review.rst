@@ -75,7 +75,7 @@ The plan was reviewed before any circuit was designed. The reviewers had the spe
    * - R13
      - Found in the first landing's lock runs: from a preset at VSS the loop integrator slewed VHOLD at 35 mV/ms at tt and 18 mV/ms at slow, because the replica's output at the clock frequency is small far from lock. READY rose with f0 25% low at tt and 53% low at slow.
      - blocks f0
-     - The preset now connects the hold capacitors to 2/11 of VDD (0.22 V at tt), 0.2 V or more below every lock point, and the loop integrator has about five times its first transconductance and output current. That was an acquisition mode for the first 48 cycles until the tracking mode was dropped (row H1).
+     - The preset now connects the hold capacitors to 2/11 of VDD (0.22 V at tt), 0.2 V or more below every lock point (0.19 V at fast since the floor was referenced to rhigh), and the loop integrator has about five times its first transconductance and output current. That was an acquisition mode for the first 48 cycles until the tracking mode was dropped (row H1).
      - lock prints lock_ms (VHOLD within 1.5 mV of its final value, from the end of the preset) at every corner; f0 and f0_mismatch
 
 
@@ -197,7 +197,7 @@ The landed circuit of commit 8c8e758 was read against its CI run on a clean clon
    * - L2
      - lock_ms against 1% of VHOLD allows 4.5 mV at fast, worth more than 1% of f0, so it reports a lock that has not happened.
      - costs margin
-     - lock_ms is read against a band of 1.5 mV, worth 0.23% of f0 at the steepest corner. That is tt, at 0.150% per mV, and not fast as the plan expected (0.112% per mV at slow, 0.100% at fast, from the ac bench's 5 kHz point plus and minus 5 mV).
+     - lock_ms is read against a band of 1.5 mV, worth 0.23% of f0 at the steepest corner. That is tt, at 0.150% per mV, and not fast as the plan expected (0.112% per mV at slow, 0.100% at fast, from the ac bench's 5 kHz point plus and minus 5 mV). Since the floor was referenced to rhigh the slopes are 0.132%, 0.106% and 0.085% per mV at tt, slow and fast, and the band is worth 0.20% of f0 at tt.
      - lock
    * - L3
      - The overshoot of VHOLD reads 24.7% to 44.4% in four fast samples against 20%, the acquisition ripple riding on the step.

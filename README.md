@@ -22,7 +22,7 @@ nonius-filter is a self-tuned anti-aliasing low-pass for one channel of a wearab
 
 ## Operation
 
-After reset the sequencer presets the three hold capacitors (C_int, C_T and C_HOLD) to VPRESET (2/11 of VDD, 0.2 V or more below every lock point) for PRESET_CYCLES, then runs the loop for LOCK_CYCLES and raises READY. The loop keeps running after READY.
+After reset the sequencer presets the three hold capacitors (C_int, C_T and C_HOLD) to VPRESET (2/11 of VDD, 0.19 V or more below every lock point) for PRESET_CYCLES, then runs the loop for LOCK_CYCLES and raises READY. The loop keeps running after READY.
 
 VHOLD moves once per clock period. While CLK is low, C_int (which carries VCTRL and its 10 kHz ripple) is joined to the transfer capacitor C_T; while CLK is high, C_T is joined to C_HOLD, so VHOLD takes a share of the difference at each rising edge and is flat in between. The two phases come from cross-coupled kit NOR gates, so neither switch closes before the other has opened. Whenever the copy is off (preset, wake wait, power-down), C_T stays joined to C_HOLD. The loop integrator runs at one gain from the preset through READY, so the held value does not step when the count ends.
 
@@ -82,7 +82,7 @@ The plot is made by doc/plots/vhold.py (`make plots`) from the lock records of t
 | f0 drift, largest of the mismatch samples | 0.0004% | 0.010% | 0.0002% |
 | VHOLD ripple over the last 1 ms | 0.13 mVpp | 0.12 mVpp | 0.12 mVpp |
 
-The lock band of 1.5 mV is 0.3% of f0 or less at every corner. The steepest V-to-I is at tt, where the ac bench gave 0.150% of f0 per mV around its 5 kHz point (plus and minus 5 mV), against 0.112% per mV at slow and 0.100% at fast (ac bench decks run outside CI on the schematic before the layout), so 1.5 mV is worth 0.23% of f0 at tt.
+The lock band of 1.5 mV is 0.3% of f0 or less at every corner. The steepest V-to-I is at tt, with 0.132% of f0 per mV around its 5 kHz point (plus and minus 5 mV), against 0.106% per mV at slow and 0.085% at fast (scratch AC decks outside CI after the floor was referenced to rhigh, failure note "Slow acquisition from a low floor current"), so 1.5 mV is worth 0.20% of f0 at tt.
 
 ### Wake-up from a rail
 

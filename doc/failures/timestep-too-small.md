@@ -108,7 +108,7 @@ The ties were tried because a 1 fF probe on the loop integrator's mode-switch no
 
 Where the stops fall: at fast, about 20 us after the loop integrator is enabled at the end of the preset (1.42 ms), and at rising clock edges while acquire is high (4.0 ms to 6.2 ms). None fell in tracking (after 11 ms), nor in the wake and hd3 runs of CI. At the 1.42 ms stops the loop integrator is starting up: in fast sample 9 its internal nodes rose from near 0 V to about 0.5 V in the last 10 us before the stop, while the bias cell's cascode node fell from 0.65 V to 0.41 V. The loop's mirror gates (an estimated 10 pF or more with the acquisition units) connect to the bias cell's iref line at enable, which would explain the dip; the V-to-I takes its reference from the same line, so the tuning current is likely disturbed while it lasts (not measured). This happens before READY.
 
-So the remedy of the second round stays, and the three stopped CI runs stay listed with the mismatch row, as a fault of the simulator ("tool:"), with the f0 of those three decks from the diagnostic build beside it. `set xtrtol=7` cuts a lock from about 330 s to about 250 s of CPU and gave f0 = 5006.37 Hz at fast against 5006.3 Hz in CI, but it does not lower the stop rate, and it is not in signoff/filter.toml.
+So the remedy of the second round stays, and the three stopped CI runs stay listed with the mismatch row, as a fault of the simulator ("tool:"), with the f0 of those three decks from the diagnostic build beside it. `set xtrtol=7` cuts a lock from about 330 s to about 250 s of CPU and gave f0 = 5006.37 Hz at fast against 5006.3 Hz in CI, but it does not lower the stop rate; it was left out of signoff/filter.toml then, and came in later for cost (section "Cost, and `set xtrtol=7`").
 
 ## With the two-phase hold
 
@@ -121,3 +121,19 @@ With the whole-circuit benches on the extracted core, a first CI run of commit 5
 ## Wake-up from a rail
 
 `make wake-rail` on commit d0bfc0d (extracted core, outside CI) stopped the wake-up from VSS at slow at 26.0 ms, 1.5 ms after PD fell, with "timestep too small ... cause unrecorded", while VHOLD was still at 0 V and the loop integrator was acquiring from the floor current; the other three cases ran to their end. A copy of the run folder with the step limit lowered from 1 us to 0.9 us ran to its end (READY at 39.6 ms, f0 4999.8 Hz), which shows that the circuit wakes from VSS at slow and that this stop is the simulator's, as in the sections above. The record keeps the failed run; the deck is unchanged, because the change was shown on this one deck only.
+
+## Cost, and `set xtrtol=7`
+
+With the power-gated sequencer's wrapper (the header, its decoupling and the output clamps at transistor level in every bench) and the floor referenced to rhigh, a lock took about 20.5 minutes of wall time in CI against 12 to 14 minutes before, and the whole of .ci/run would have taken about 100 minutes; the CI run of commit c6fc96d was stopped after its first locks for that reason. The first 4 ms of the tt lock deck, one thread each, on copies of that run's folder (outside CI):
+
+| deck | CPU time |
+|---|---|
+| as in CI, commit c6fc96d | 7.1 min |
+| header and its decoupling replaced by a short | 6.8 min |
+| the V-to-I of commit 50f18ee | 6.7 min |
+| no header, and buffers in place of the clamps, as in commit 50f18ee | 5.9 min |
+| commit 50f18ee, whole deck | 4.7 min |
+| KLU in place of Sparse | over 8.6 min (stopped) |
+| `set xtrtol=7` | 5.1 min |
+
+`set xtrtol=7` keeps XSPICE from lowering the truncation-error tolerance trtol from 7 to 1 in decks with code models, which only the benches with the RTL sequencer (lock, wake, hd3) have. It cut the deck's CPU time by 29% and moved VHOLD by 3 uV at 4 ms (0.586545 V against 0.586542 V). It is now in signoff/filter.toml for cost. The third round above found that it neither raises nor lowers the rate of stops; which runs stop changes with it, as with any change of the netlist.
