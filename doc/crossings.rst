@@ -357,7 +357,7 @@ ff_wcs is the slowest case, because VHOLD has the longest way to go there from t
 Noise and power with wcs passives
 ---------------------------------
 
-At ff_wcs the output noise (94.7 uVrms) and the supply power (6.40 uW) are above the limits that the specification sets at typical. No row is missed, because both rows hold at typical only, where CI gives 69.6 uVrms and 4.10 uW (CI run of 50f18ee). The split below was measured on the schematic of commit 0f69bb8, before the layout.
+At ff_wcs the output noise (94.7 uVrms) and the supply power (6.40 uW) are above the limits that the specification sets at typical. No row is missed, because both rows hold at typical only, where CI gives 69.6 uVrms and 4.14 uW (CI run of fbf7f70). The split below was measured on the schematic of commit 0f69bb8, before the layout.
 
 Copies of the ac bench's deck from the ff_wcs run folder, changed only in the PDK's corner sections and run with ngspice outside the project, separate the transistors from the passives at 1.2 V and 27 C (schematic, same options). The supply current is that of the ac bench at its 5 kHz point (both filters, bias cell and V-to-I, without the loop integrator, the logic and the clock). At ff_wcs it accounts for 5.5 uW of the lock's 6.22 uW.
 

@@ -61,7 +61,7 @@ The whole-circuit benches and the ac bench simulate the drawn core (main and rep
 
 Every mismatch sample that ran is within the specification's limits, but the row is not signed off, because ngspice stopped one run (fast sample 8 at 4.5 ms): it retries a failed step from the diverged Newton iterate, and the kit's models have no voltage limiting (failure note "Whole-circuit transients stop with timestep too small"). Which runs stop changes with any change of the netlist. Every run uses a shunt of 5 fF from each node to ground, which makes a diverging iteration rarer. The samples lie below their corner's own lock (tt samples 4915.3 Hz to 5007.2 Hz against 5012.2 Hz), and no sample is above the limit since the loop integrator's uncommutated offset was cut (failure note "Uncommutated offset of the loop integrator").
 
-pd_current is missed by a factor of three. With the sequencer as kit cells at transistor level its 20 flip-flops and 72 gates leak 557 nA at ff, 1.32 V and 70 C, and the analog blocks 29 nA. Meeting the row needs a change of architecture, a power-gated sequencer that keeps only its held-value flag and the output clamps on the supply (failure note "Sequencer leakage above the power-down limit").
+The table above is that of the CI run of 50f18ee, before the sequencer was power-gated and the V-to-I's floor was referenced to rhigh. The CI run of fbf7f70 on 2026-12-23 (SIGNOFF FAIL on signoff/filter.toml, SIGNOFF PASS on signoff/core.toml; the whole-circuit figures on the extracted core) gave f0 = 5013.0 Hz, 5000.3 Hz and 5000.1 Hz at tt, slow and fast; 23 of 24 mismatch locks from 4921.6 Hz to 5093.4 Hz, with slow sample 8 stopped by ngspice at 4.6 ms; Q 0.7037, 0.6955 and 0.7065; hd3 -54.5 dBc, -72.7 dBc and -46.2 dBc; noise 69.6 uVrms and power 4.14 uW at tt; cmfb margin 68.5 deg; start-up 52.5 us; and pd_current 171.6 nA at fast (28.8 nA analog, 142.8 nA digital supply), which meets the row since the sequencer's core is power-gated (557.5 nA of digital leakage before; failure note "Sequencer leakage above the power-down limit"). All three wake runs of that CI run stopped in ngspice, which it ran with `set xtrtol=7`; that setting is taken out again and the wake row is in signoff/pending (failure note "Whole-circuit transients stop with timestep too small", section on cost). That run took about 100 minutes, over the 60 minutes allowed.
 
 The tuning bench (benches/tuning.sp) runs the bias cell, the V-to-I, both filters and the loop integrator, and reads a sense copy of one tail unit across the loop integrator's enable. No row judges it, so `make test` runs it with `signoff sim` after the sign-off: the tuning current moves by 0.044%, 0.029% and 0.052% at tt, slow and fast (CI run of 50f18ee, extracted core; 57.8% at tt before the loop integrator had its own bias leg, failure note "Loop enable moves the tuning current").
 
@@ -119,12 +119,12 @@ The core (main and replica biquads, spice/core.sp) is drawn in Magic from the ki
 |---|---|---|---|---|
 | main Q at its 5 kHz tuning point | 0.7036 | 0.6954 | 0.7063 | extracted layout |
 | replica f0 over main f0 at one tuning current | 1.0104 | 1.0100 | 1.0126 | extracted layout |
-| VHOLD for 5 kHz | 0.708 V | 0.857 V | 0.477 V | extracted layout |
-| output noise, 10 Hz to 5 kHz | 69.5 uVrms | 104.3 uVrms | 61.4 uVrms | extracted layout, from .noise |
+| VHOLD for 5 kHz | 0.682 V | 0.842 V | 0.428 V | extracted layout |
+| output noise, 10 Hz to 5 kHz | 69.6 uVrms | 104.3 uVrms | 61.4 uVrms | extracted layout, from .noise |
 | main Q at its 5 kHz tuning point | 0.6942 | 0.6900 | 0.6923 | schematic without the drawn wiring |
-| VHOLD for 5 kHz | 0.651 V | 0.788 V | 0.375 V | schematic without the drawn wiring |
+| VHOLD for 5 kHz, before the floor was referenced to rhigh | 0.651 V | 0.788 V | 0.375 V | schematic without the drawn wiring |
 
-The extracted figures come from `signoff run signoff/core.toml` on commit e2cfc4d, the schematic ones from `signoff sim signoff/core.toml core_ac --schematic` on the same commit, both outside CI. That run found DRC and LVS clean (371 devices), and LVS caught the planted layout fault (a replica C2 unit shorted). The live capacitor units are drawn smaller than the array's pitch unit by the share that the array's wiring adds (about 9% of C1 and 6% of C2), so the extracted core needs about the tuning current of the schematic before the layout (failure note "Replica slower than the main after extraction"); the schematic without the drawn wiring is therefore not the product and only the cmfb bench, which breaks the loops inside the biquads, still simulates it. Every whole-circuit bench and the ac bench simulate the extracted core.
+The extracted figures come from `signoff run signoff/core.toml` in the CI run of fbf7f70, the schematic ones from `signoff sim signoff/core.toml core_ac --schematic` on commit e2cfc4d, outside CI, before the V-to-I's floor was referenced to rhigh (which lowers the VHOLD for 5 kHz and leaves Q and the ratio as they were). That run found DRC and LVS clean (371 devices), and LVS caught the planted layout fault (a replica C2 unit shorted). The live capacitor units are drawn smaller than the array's pitch unit by the share that the array's wiring adds (about 9% of C1 and 6% of C2), so the extracted core needs about the tuning current of the schematic before the layout (failure note "Replica slower than the main after extraction"); the schematic without the drawn wiring is therefore not the product and only the cmfb bench, which breaks the loops inside the biquads, still simulates it. Every whole-circuit bench and the ac bench simulate the extracted core.
 
 ![The drawn core: capacitor array below, OTA rows and CMFB rows above, main trunks on the left and replica trunks on the right](doc/plots/core.png)
 

@@ -136,4 +136,4 @@ With the power-gated sequencer's wrapper (the header, its decoupling and the out
 | KLU in place of Sparse | over 8.6 min (stopped) |
 | `set xtrtol=7` | 5.1 min |
 
-`set xtrtol=7` keeps XSPICE from lowering the truncation-error tolerance trtol from 7 to 1 in decks with code models, which only the benches with the RTL sequencer (lock, wake, hd3) have. It cut the deck's CPU time by 29% and moved VHOLD by 3 uV at 4 ms (0.586545 V against 0.586542 V). It is now in signoff/filter.toml for cost. The third round above found that it neither raises nor lowers the rate of stops; which runs stop changes with it, as with any change of the netlist.
+`set xtrtol=7` keeps XSPICE from lowering the truncation-error tolerance trtol from 7 to 1 in decks with code models, which only the benches with the RTL sequencer (lock, wake, hd3) have. It cut the CPU time of those first 4 ms by 29% and moved VHOLD by 3 uV at 4 ms (0.586545 V against 0.586542 V), and it is now in signoff/filter.toml. In the CI run of fbf7f70 it saved little on whole runs: the first eight locks took 19.5 to 22.4 minutes of wall time, eight runs on eight cores, against 20.5 and 20.7 minutes for the two that finished in the stopped run of c6fc96d. The first 4 ms hold the preset's end and the fastest part of the acquisition, where the truncation error sets the step; later the 1 us step limit sets it, and trtol does not matter there. The same CI run stopped all three wake runs (tt at 25.507 ms and slow at 25.415 ms, about 1 ms after the wake-up; fast at 15.105 ms, while the sequencer entered power-down) and one of 24 mismatch locks (slow sample 8 at 4.6 ms), while the wake-rail runs of commit d0bfc0d, without `set xtrtol=7`, had passed those instants at slow and fast. So `set xtrtol=7` was taken out of signoff/filter.toml again; the wake bench has not been rerun since, and CI stays over its 60 minutes (the locks take about 20.5 minutes each, eight on eight cores). The third round above found that it neither raises nor lowers the rate of stops; which runs stop changes with it, as with any change of the netlist.
