@@ -108,7 +108,7 @@ The ties were tried because a 1 fF probe on the loop integrator's mode-switch no
 
 Where the stops fall: at fast, about 20 us after the loop integrator is enabled at the end of the preset (1.42 ms), and at rising clock edges while acquire is high (4.0 ms to 6.2 ms). None fell in tracking (after 11 ms), nor in the wake and hd3 runs of CI. At the 1.42 ms stops the loop integrator is starting up: in fast sample 9 its internal nodes rose from near 0 V to about 0.5 V in the last 10 us before the stop, while the bias cell's cascode node fell from 0.65 V to 0.41 V. The loop's mirror gates (an estimated 10 pF or more with the acquisition units) connect to the bias cell's iref line at enable, which would explain the dip; the V-to-I takes its reference from the same line, so the tuning current is likely disturbed while it lasts (not measured). This happens before READY.
 
-So the remedy of the second round stays, and the three stopped CI runs stay listed with the mismatch row, as a fault of the simulator ("tool:"), with the f0 of those three decks from the diagnostic build beside it. `set xtrtol=7` cuts a lock from about 330 s to about 250 s of CPU and gave f0 = 5006.37 Hz at fast against 5006.3 Hz in CI, but it does not lower the stop rate; it was left out of signoff/filter.toml then, and came in later for cost (section "Cost, and `set xtrtol=7`").
+So the remedy of the second round stays, and the three stopped CI runs stay listed with the mismatch row, as a fault of the simulator ("tool:"), with the f0 of those three decks from the diagnostic build beside it. `set xtrtol=7` cuts a lock from about 330 s to about 250 s of CPU and gave f0 = 5006.37 Hz at fast against 5006.3 Hz in CI, but it does not lower the stop rate; it was left out of signoff/filter.toml then, came in later for cost, and went out again (section "Cost, and `set xtrtol=7`").
 
 ## With the two-phase hold
 
@@ -136,4 +136,4 @@ With the power-gated sequencer's wrapper (the header, its decoupling and the out
 | KLU in place of Sparse | over 8.6 min (stopped) |
 | `set xtrtol=7` | 5.1 min |
 
-`set xtrtol=7` keeps XSPICE from lowering the truncation-error tolerance trtol from 7 to 1 in decks with code models, which only the benches with the RTL sequencer (lock, wake, hd3) have. It cut the CPU time of those first 4 ms by 29% and moved VHOLD by 3 uV at 4 ms (0.586545 V against 0.586542 V), and it is now in signoff/filter.toml. In the CI run of fbf7f70 it saved little on whole runs: the first eight locks took 19.5 to 22.4 minutes of wall time, eight runs on eight cores, against 20.5 and 20.7 minutes for the two that finished in the stopped run of c6fc96d. The first 4 ms hold the preset's end and the fastest part of the acquisition, where the truncation error sets the step; later the 1 us step limit sets it, and trtol does not matter there. The same CI run stopped all three wake runs (tt at 25.507 ms and slow at 25.415 ms, about 1 ms after the wake-up; fast at 15.105 ms, while the sequencer entered power-down) and one of 24 mismatch locks (slow sample 8 at 4.6 ms), while the wake-rail runs of commit d0bfc0d, without `set xtrtol=7`, had passed those instants at slow and fast. So `set xtrtol=7` was taken out of signoff/filter.toml again; the wake bench has not been rerun since, and CI stays over its 60 minutes (the locks take about 20.5 minutes each, eight on eight cores). The third round above found that it neither raises nor lowers the rate of stops; which runs stop changes with it, as with any change of the netlist.
+`set xtrtol=7` keeps XSPICE from lowering the truncation-error tolerance trtol from 7 to 1 in decks with code models, which only the benches with the RTL sequencer (lock, wake, hd3) have. It cut the CPU time of those first 4 ms by 29% and moved VHOLD by 3 uV at 4 ms (0.586545 V against 0.586542 V), so commit fbf7f70 put it in signoff/filter.toml. The third round above had found that it neither raises nor lowers the rate of stops. In the CI run of fbf7f70 it saved little on whole runs: the first eight locks took 19.5 to 22.4 minutes of wall time, eight runs on eight cores, against 20.5 and 20.7 minutes for the two that finished in the stopped run of c6fc96d. The first 4 ms hold the preset's end and the fastest part of the acquisition, where the truncation error sets the step; later the 1 us step limit sets it, and trtol does not matter there. The same CI run stopped all three wake runs (tt at 25.507 ms and slow at 25.415 ms, about 1 ms after the wake-up; fast at 15.105 ms, while the sequencer entered power-down) and one of 24 mismatch locks (slow sample 8 at 4.6 ms), while the wake-rail runs of commit d0bfc0d, without `set xtrtol=7`, had passed those instants at slow and fast. So `set xtrtol=7` was taken out of signoff/filter.toml again; the wake bench has not been rerun since, and CI stays over its 60 minutes (the locks take about 20.5 minutes each, eight on eight cores).
